@@ -1,0 +1,131 @@
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import cells, draw, generate, kit, lef, place, route
+from .rules import RuleError, load_rules
+from .topology import SUPPLIES, TopologyError
+
+BUILD = Path("build")
+
+
+def _setting():
+    rules = load_rules()
+    return rules, kit.read_template(rules=rules)
+
+
+def _placement(data):
+    slots = tuple(None if s is None else place.Slot(*s) for s in data["slots"])
+    return place.Placement(slots, data["sites"])
+
+
+def _grid(cell):
+    rules, template = _setting()
+    topology = cells.cell(cell)
+    frame = generate.frame_for(topology, template, rules)
+    data = json.loads((BUILD / "place" / f"{cell}.json").read_text())
+    placement = _placement(data)
+    columns = place.pair_columns(topology)
+    return route.build_grid(topology, placement, frame, columns)
+
+
+def do_template(args):
+    rules, template = _setting()
+    lines = [f"{name} {getattr(template, name)}" for name in
+             ("height", "site", "site_width", "vss_rail", "vdd_rail", "nwell", "psd_tie", "psd_pmos",
+              "sub_tie", "well_tie", "tie_contact", "pin_grid", "kit_margins", "margins")]
+    out = BUILD / "template.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def do_place(args):
+    rules, template = _setting()
+    topology = cells.cell(args.cell)
+    result = generate.generate(topology, template, rules)
+    routing = result.routing
+    data = {"cell": args.cell,
+            "slots": [None if s is None else [s.column, s.p_flip, s.n_flip]
+                      for s in routing.grid.placement.slots],
+            "sites": routing.grid.placement.sites,
+            "tries": [{"placement": a.placement, "sites": a.sites, "status": a.status,
+                       "core": list(a.core)} for a in result.attempts]}
+    out = BUILD / "place" / f"{args.cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    report = BUILD / "reports" / f"{args.cell}.place.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(result.report())
+    print(result.report(), end="")
+
+
+def do_route(args):
+    grid = _grid(args.cell)
+    started = time.perf_counter()
+    routing = route.route(grid)
+    data = {"cell": args.cell, "offset": routing.offset,
+            "shapes": {grid.elements[i].name: net for i, net in sorted(routing.nets.items())},
+            "stats": {k: v for k, v in routing.stats.items() if k != "seconds"}}
+    out = BUILD / "route" / f"{args.cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    print(f"{args.cell}: routed in {time.perf_counter() - started:.2f} s, "
+          f"{routing.stats['shapes']} shapes, offset {routing.offset / 1000:.3f} um")
+
+
+def do_draw(args):
+    grid = _grid(args.cell)
+    data = json.loads((BUILD / "route" / f"{args.cell}.json").read_text())
+    index = {e.name: i for i, e in enumerate(grid.elements)}
+    try:
+        nets = {index[name]: net for name, net in data["shapes"].items()}
+    except KeyError as error:
+        raise route.RouteError(f"{args.cell}: routed shape {error} is not in the grid", ("grid",))
+    routing = route.Routing(grid, data["offset"], nets, {})
+    path = draw.write(routing, BUILD / "gds" / f"{args.cell}.gds")
+    print(f"{args.cell}: {path}, {grid.width / 1000:.2f} um wide")
+
+
+def ports_of(topology):
+    ports = {}
+    for name in topology.outputs:
+        ports[name] = ("OUTPUT", "SIGNAL")
+    for name in topology.inputs:
+        ports[name] = ("INPUT", "SIGNAL")
+    ports["VDD"] = ("INOUT", "POWER")
+    ports["VSS"] = ("INOUT", "GROUND")
+    return ports
+
+
+def do_abstract(args):
+    rules, template = _setting()
+    topology = cells.cell(args.cell)
+    out = BUILD / "lef" / f"{args.cell}.lef"
+    lef.write(BUILD / "gds" / f"{args.cell}.gds", args.cell, ports_of(topology), out,
+              site=template.site, height=template.height)
+    print(f"{args.cell}: {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vimux")
+    steps = parser.add_subparsers(dest="step", required=True)
+    steps.add_parser("template").set_defaults(run=do_template)
+    for name, run in (("place", do_place), ("route", do_route), ("draw", do_draw), ("abstract", do_abstract)):
+        step = steps.add_parser(name)
+        step.add_argument("cell")
+        step.set_defaults(run=run)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (place.PlaceError, route.RouteError, draw.DrawError, lef.LefError, kit.KitError,
+            RuleError, TopologyError, FileNotFoundError, json.JSONDecodeError) as error:
+        print(f"vimux {args.step}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+import time
+from dataclasses import dataclass, field
+
+from . import frame as frames
+from .place import Placer, PlaceError
+from .route import RouteError, build_grid, route
+
+MAX_TRIES = 24
+TRIES_PER_WIDTH = 6
+
+
+@dataclass
+class Attempt:
+    placement: str
+    sites: int
+    status: str
+    core: tuple = ()
+    seconds: float = 0.0
+
+
+@dataclass
+class Result:
+    routing: object
+    attempts: list = field(default_factory=list)
+    place_seconds: float = 0.0
+    route_seconds: float = 0.0
+
+    def report(self):
+        grid = self.routing.grid
+        lines = [f"cell {grid.topology.name}",
+                 f"width {grid.width / 1000:.2f} um, {grid.width // grid.frame.site} sites, "
+                 f"{grid.slots} slots, offset {self.routing.offset / 1000:.3f} um",
+                 f"cp-sat {self.place_seconds:.2f} s, z3 {self.route_seconds:.2f} s",
+                 "tries:"]
+        for number, attempt in enumerate(self.attempts, 1):
+            line = f"  {number}. {attempt.placement}  ({attempt.sites} sites) {attempt.status}"
+            if attempt.core:
+                line += f", core: {', '.join(attempt.core)}"
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+
+
+def frame_for(topology, template, rules):
+    widths = {"n": [], "p": []}
+    for device in topology.devices:
+        widths[device.kind].append(device.width)
+    return frames.build(template, rules, max(widths["n"] or [0.74]), max(widths["p"] or [1.12]))
+
+
+def generate(topology, template, rules, max_tries=MAX_TRIES, max_sites=None, **route_options):
+    frame = frame_for(topology, template, rules)
+    placer = Placer(topology, frame, max_sites)
+    result = Result(None)
+    for _ in range(max_tries):
+        started = time.perf_counter()
+        try:
+            placement = placer.solve()
+        except PlaceError as error:
+            if result.attempts:
+                raise PlaceError(f"{error} after {len(result.attempts)} unroutable placements:\n"
+                                 + "\n".join(f"  {a.placement}: {', '.join(a.core)}"
+                                             for a in result.attempts), error.core)
+            raise
+        finally:
+            result.place_seconds += time.perf_counter() - started
+        started = time.perf_counter()
+        grid = build_grid(topology, placement, frame, placer.columns)
+        try:
+            routing = route(grid, **route_options)
+        except RouteError as error:
+            result.route_seconds += time.perf_counter() - started
+            result.attempts.append(Attempt(grid.placement_text, placement.sites, error.status,
+                                           error.core, time.perf_counter() - started))
+            if error.status != "unsat":
+                raise
+            placer.cut(placement)
+            # after a few unroutable placements of one width, look at wider ones
+            same = [a for a in result.attempts if a.sites == placement.sites]
+            if len(same) >= TRIES_PER_WIDTH:
+                placer.min_sites = placement.sites + 1
+            continue
+        result.route_seconds += time.perf_counter() - started
+        result.attempts.append(Attempt(grid.placement_text, placement.sites, "routed",
+                                       seconds=routing.stats["seconds"]))
+        result.routing = routing
+        return result
+    raise RouteError(f"{topology.name}: no routable placement in {max_tries} tries:\n"
+                     + "\n".join(f"  {a.placement}: {', '.join(a.core)}" for a in result.attempts),
+                     (), "unsat")

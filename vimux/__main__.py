@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, draw, generate, kit, lef, place, route
+from . import cells, draw, generate, kit, lef, place, route, topology
 from .rules import RuleError, load_rules
 from .topology import SUPPLIES, TopologyError
 
@@ -21,11 +21,18 @@ def _placement(data):
     return place.Placement(slots, data["sites"])
 
 
+def _topology(cell):
+    # a cell of the library, or a topology file of the tests
+    if cell.endswith(".toml"):
+        return topology.load(cell)
+    return cells.cell(cell)
+
+
 def _grid(cell):
     rules, template = _setting()
-    topology = cells.cell(cell)
+    topology = _topology(cell)
     frame = generate.frame_for(topology, template, rules)
-    data = json.loads((BUILD / "place" / f"{cell}.json").read_text())
+    data = json.loads((BUILD / "place" / f"{topology.name}.json").read_text())
     placement = _placement(data)
     columns = place.pair_columns(topology)
     return route.build_grid(topology, placement, frame, columns)
@@ -44,19 +51,20 @@ def do_template(args):
 
 def do_place(args):
     rules, template = _setting()
-    topology = cells.cell(args.cell)
+    topology = _topology(args.cell)
     result = generate.generate(topology, template, rules)
     routing = result.routing
-    data = {"cell": args.cell,
+    name = topology.name
+    data = {"cell": name,
             "slots": [None if s is None else [s.column, s.p_flip, s.n_flip]
                       for s in routing.grid.placement.slots],
             "sites": routing.grid.placement.sites,
             "tries": [{"placement": a.placement, "sites": a.sites, "status": a.status,
                        "core": list(a.core)} for a in result.attempts]}
-    out = BUILD / "place" / f"{args.cell}.json"
+    out = BUILD / "place" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
-    report = BUILD / "reports" / f"{args.cell}.place.txt"
+    report = BUILD / "reports" / f"{name}.place.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(result.report())
     print(result.report(), end="")
@@ -64,29 +72,31 @@ def do_place(args):
 
 def do_route(args):
     grid = _grid(args.cell)
+    name = grid.topology.name
     started = time.perf_counter()
     routing = route.route(grid)
-    data = {"cell": args.cell, "offset": routing.offset,
+    data = {"cell": name, "offset": routing.offset,
             "shapes": {grid.elements[i].name: net for i, net in sorted(routing.nets.items())},
             "stats": {k: v for k, v in routing.stats.items() if k != "seconds"}}
-    out = BUILD / "route" / f"{args.cell}.json"
+    out = BUILD / "route" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    print(f"{args.cell}: routed in {time.perf_counter() - started:.2f} s, "
+    print(f"{name}: routed in {time.perf_counter() - started:.2f} s, "
           f"{routing.stats['shapes']} shapes, offset {routing.offset / 1000:.3f} um")
 
 
 def do_draw(args):
     grid = _grid(args.cell)
-    data = json.loads((BUILD / "route" / f"{args.cell}.json").read_text())
+    name = grid.topology.name
+    data = json.loads((BUILD / "route" / f"{name}.json").read_text())
     index = {e.name: i for i, e in enumerate(grid.elements)}
     try:
         nets = {index[name]: net for name, net in data["shapes"].items()}
     except KeyError as error:
-        raise route.RouteError(f"{args.cell}: routed shape {error} is not in the grid", ("grid",))
+        raise route.RouteError(f"{name}: routed shape {error} is not in the grid", ("grid",))
     routing = route.Routing(grid, data["offset"], nets, {})
-    path = draw.write(routing, BUILD / "gds" / f"{args.cell}.gds")
-    print(f"{args.cell}: {path}, {grid.width / 1000:.2f} um wide")
+    path = draw.write(routing, BUILD / "gds" / f"{name}.gds")
+    print(f"{name}: {path}, {grid.width / 1000:.2f} um wide")
 
 
 def ports_of(topology):
@@ -102,11 +112,12 @@ def ports_of(topology):
 
 def do_abstract(args):
     rules, template = _setting()
-    topology = cells.cell(args.cell)
-    out = BUILD / "lef" / f"{args.cell}.lef"
-    lef.write(BUILD / "gds" / f"{args.cell}.gds", args.cell, ports_of(topology), out,
+    topology = _topology(args.cell)
+    name = topology.name
+    out = BUILD / "lef" / f"{name}.lef"
+    lef.write(BUILD / "gds" / f"{name}.gds", name, ports_of(topology), out,
               site=template.site, height=template.height)
-    print(f"{args.cell}: {out}")
+    print(f"{name}: {out}")
 
 
 def main(argv=None):

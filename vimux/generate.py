@@ -5,8 +5,8 @@ from . import frame as frames
 from .place import Placer, PlaceError
 from .route import RouteError, build_grid, route
 
-MAX_TRIES = 24
-TRIES_PER_WIDTH = 6
+MAX_TRIES = 30
+TRIES_PER_WIDTH = 10
 
 
 @dataclass
@@ -47,7 +47,8 @@ def frame_for(topology, template, rules):
     return frames.build(template, rules, max(widths["n"] or [0.74]), max(widths["p"] or [1.12]))
 
 
-def generate(topology, template, rules, max_tries=MAX_TRIES, max_sites=None, **route_options):
+def generate(topology, template, rules, max_tries=None, max_sites=None, **route_options):
+    max_tries = MAX_TRIES if max_tries is None else max_tries
     frame = frame_for(topology, template, rules)
     placer = Placer(topology, frame, max_sites)
     result = Result(None)
@@ -71,15 +72,20 @@ def generate(topology, template, rules, max_tries=MAX_TRIES, max_sites=None, **r
             result.route_seconds += time.perf_counter() - started
             result.attempts.append(Attempt(grid.placement_text, placement.sites, error.status,
                                            error.core, time.perf_counter() - started))
+            print(f"{topology.name}: {grid.placement_text} ({placement.sites} sites) {error.status}, "
+                  f"{time.perf_counter() - started:.1f} s", flush=True)
             if error.status != "unsat":
                 raise
+            # the router has no preferred side, so the mirror image fails alike
             placer.cut(placement)
+            placer.cut(placement.mirrored(placer.columns))
             # after a few unroutable placements of one width, look at wider ones
             same = [a for a in result.attempts if a.sites == placement.sites]
             if len(same) >= TRIES_PER_WIDTH:
                 placer.min_sites = placement.sites + 1
             continue
         result.route_seconds += time.perf_counter() - started
+        print(f"{topology.name}: {grid.placement_text} ({placement.sites} sites) routed", flush=True)
         result.attempts.append(Attempt(grid.placement_text, placement.sites, "routed",
                                        seconds=routing.stats["seconds"]))
         result.routing = routing

@@ -39,6 +39,18 @@ class Placement:
     slots: tuple
     sites: int
 
+    def mirrored(self, columns):
+        """the same placement seen from the other edge"""
+        slots = []
+        for slot in reversed(self.slots):
+            if slot is None:
+                slots.append(None)
+                continue
+            column = columns[slot.column]
+            slots.append(Slot(slot.column, column.p is not None and not slot.p_flip,
+                              column.n is not None and not slot.n_flip))
+        return Placement(tuple(slots), self.sites)
+
     @property
     def breaks(self):
         return sum(1 for s in self.slots if s is None)
@@ -50,28 +62,42 @@ class Placement:
                 words.append("|")
                 continue
             column = columns[slot.column]
-            words.append(column.label + "".join(
-                "~" if flip else "" for flip, d in ((slot.p_flip, column.p), (slot.n_flip, column.n))
-                if d is not None))
+            words.append("+".join(d.name + ("~" if flip else "")
+                                  for flip, d in ((slot.p_flip, column.p), (slot.n_flip, column.n))
+                                  if d is not None))
         return " ".join(words)
 
 
 def pair_columns(topology):
+    """transmission gates first, as split columns, then devices with a common gate"""
     columns = []
     taken = set()
     devices = topology.devices
-    for device in devices:
-        if device.name in taken:
-            continue
-        taken.add(device.name)
-        partner = None
+
+    def partner_of(device, matches):
         for other in devices:
-            if other.name not in taken and other.kind != device.kind and other.gate == device.gate:
-                partner = other
-                taken.add(other.name)
-                break
-        p, n = (device, partner) if device.kind == "p" else (partner, device)
-        columns.append(Column(p, n))
+            if other.name not in taken and other.kind != device.kind and matches(other):
+                return other
+        return None
+
+    for rule in ("gate pair", "common gate"):
+        for device in devices:
+            if device.name in taken:
+                continue
+            if rule == "gate pair":
+                partner = partner_of(device, lambda o: {o.source, o.drain} == {device.source, device.drain}
+                                     and o.gate != device.gate)
+            else:
+                partner = partner_of(device, lambda o: o.gate == device.gate)
+            if partner is None:
+                continue
+            taken |= {device.name, partner.name}
+            p, n = (device, partner) if device.kind == "p" else (partner, device)
+            columns.append(Column(p, n))
+    for device in devices:
+        if device.name not in taken:
+            taken.add(device.name)
+            columns.append(Column(device, None) if device.kind == "p" else Column(None, device))
     return tuple(columns)
 
 
@@ -108,17 +134,7 @@ def brute_force(topology, frame):
                     for c in columns]
     for order in itertools.permutations(range(len(columns))):
         for flips in itertools.product(*[flip_choices[c] for c in order]):
-            flips = [tuple(f) + (False,) * (2 - len(f)) for f in flips]
-            aligned = []
-            for column, f in zip(order, flips):
-                c = columns[column]
-                if c.p is None:
-                    aligned.append((False, f[0]))
-                elif c.n is None:
-                    aligned.append((f[0], False))
-                else:
-                    aligned.append(f)
-            slots = slots_for(columns, order, aligned)
+            slots = slots_for(columns, order, flips)
             sites = frame.sites(len(slots))
             if best is None or sites < best:
                 best = sites
@@ -159,6 +175,7 @@ class Placer:
                 model.AddImplication(gap[s], used[s + 1])
                 model.AddImplication(gap[s], gap[s + 1].Not())
         model.Add(gap[0] == 0)
+        model.Add(gap[slot_count - 1] == 0)
 
         # neighbours that share a diffusion contact must face with equal nets
         def facing(a, b):

@@ -1,6 +1,7 @@
 import time
 from dataclasses import dataclass, field
 
+import klayout.db as db
 import z3
 
 from .frame import nm
@@ -10,7 +11,9 @@ from .topology import SUPPLIES
 SEED = 11
 RESOURCE_LIMIT = 40_000_000
 SHRINK_STEPS = 4
-OFFSET_STEPS = 8
+OFFSET_STEPS = 4
+PIN_LANDINGS = 1
+AREA_ROUNDS = 20
 MAX_ROUNDS = 200
 
 
@@ -98,7 +101,8 @@ def build_grid(topology, placement, frame, columns):
     most = width - frame.edge - 2 * hp * count
     # cell offsets in steps that move the via grid against the contact columns
     step = max(rules["grid"], ((most - least) // OFFSET_STEPS // rules["grid"]) * rules["grid"])
-    offsets = tuple(range(least, most + 1, step)) if most > least else (least,)
+    # a set that is the same from either edge, so that a mirrored placement routes alike
+    offsets = tuple(sorted({o for i in range(0, most - least + 1, step) for o in (least + i, most - i)}))
 
     def x(k):
         return k * hp
@@ -170,7 +174,15 @@ def build_grid(topology, placement, frame, columns):
             xc = x(2 * c)
             conts = [(xc - half_cont, t - half_cont, xc + half_cont, t + half_cont) for t in tracks]
             cap = half_cont + rules["M1_c1"]
-            metal = (xc - rules["M1_a"] // 2, tracks[0] - cap, xc + rules["M1_a"] // 2, tracks[-1] + cap)
+            low, high = tracks[0] - cap, tracks[-1] + cap
+            # the strap reaches the nearest metal track toward the middle of the cell
+            half_wire = rules["M1_a"] // 2
+            if not any(low - half_wire <= t <= high + half_wire for t in frame.tracks):
+                if kind == "n":
+                    high = min(t for t in frame.tracks if t > high) - half_wire
+                else:
+                    low = max(t for t in frame.tracks if t < low) + half_wire
+            metal = (xc - half_wire, low, xc + half_wire, high)
             add(f"diff_{kind}{c}", "stack", {"cont": conts, "M1": [metal]}, net)
 
     # rails
@@ -317,27 +329,33 @@ def _relate(grid, rules):
             if box_distance(bounds[i], bounds[j]) >= reach:
                 continue
             a, b = elements[i], elements[j]
+            if a.offsets is not None and b.offsets is not None and not set(a.offsets) & set(b.offsets):
+                continue
             for layer in ("M1", "poly", "cont"):
                 if layer not in a.shapes or layer not in b.shapes:
                     continue
                 for box_a in a.shapes[layer]:
                     for box_b in b.shapes[layer]:
                         space, rule = _spacing(layer, box_a, box_b, rules)
-                        if touching(box_a, box_b) or (
-                                box_a[0] < box_b[2] and box_b[0] < box_a[2]
-                                and box_a[1] < box_b[3] and box_b[1] < box_a[3]):
+                        if touching(box_a, box_b):
                             touch.add((min(i, j), max(i, j)))
                         elif box_distance(box_a, box_b) < space:
                             key = (min(i, j), max(i, j), layer)
                             close.setdefault(key, (rule, []))[1].append(gap_box(box_a, box_b))
     grid.touch = sorted(touch)
+    meets = {}
+    for i, j in touch:
+        meets.setdefault(i, set()).add(j)
+        meets.setdefault(j, set()).add(i)
     fills = []
     for (i, j, layer), (rule, gaps) in sorted(close.items()):
         if (i, j) in touch:
             continue
         candidates = []
-        for f, element in enumerate(elements):
-            if f in (i, j) or layer not in element.shapes:
+        # a fill covers the gap, so it meets both shapes
+        for f in sorted(meets.get(i, set()) & meets.get(j, set())):
+            element = elements[f]
+            if layer not in element.shapes:
                 continue
             if all(any(contains(box, g) for box in element.shapes[layer]) for g in gaps):
                 candidates.append(f)
@@ -506,6 +524,36 @@ def _jogs(grid, paths, k, start, track):
     return out
 
 
+def _poly_branches(grid, paths, piece, lane):
+    """(column the lane must reach, element names) for a piece that meets a poly trunk"""
+    kind, k, strip, fixed = piece
+    frame = grid.frame
+    row = frame.contact_row
+    low, high = frame.poly_levels[0], frame.poly_levels[-1]
+    if kind == "gate":
+        own = [y for y, s in ((low, "n"), (high, "p")) if s in strip]
+        names = [f"po_{k}_{lane}"] + paths.poly_vertical(k, min(own + [lane]), max(own + [lane]))
+        return [(k, names)]
+    # a stack climbs to the contact row, and a poly contact drops to the lane
+    out = []
+    for end, metal in [(k, paths.vertical(k, _stack_track(grid, piece, row), row))] + \
+            _jogs(grid, paths, k, _stack_track(grid, piece, row), row):
+        if end < 0 or end > 2 * grid.slots:
+            continue
+        for orient in "hv":
+            out.append((end, metal + [f"pc_{end}_c{orient}"] + paths.poly_vertical(end, row, lane)))
+    return out
+
+
+def _stack_track(grid, piece, toward):
+    element = grid.elements[piece[3][0]]
+    top = max(b[3] for b in element.shapes["M1"])
+    bottom = min(b[1] for b in element.shapes["M1"])
+    half = nm(grid.frame.rules["M1_a"]) // 2
+    covered = [t for t in grid.frame.tracks if bottom - half <= t <= top + half]
+    return min(covered, key=lambda c: abs(c - toward))
+
+
 def _links(grid, paths, own):
     """lane segments that join neighbouring gates of one net in poly"""
     gates = sorted((p for p in own if p[0] == "gate"), key=lambda p: p[1])
@@ -573,23 +621,38 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), fo
                 for b in range(a, high + 1):
                     var = option(net, paths.names(paths.horizontal(t, a, b)))
                     if var is not None:
-                        trunks[t, a, b] = var
+                        trunks["m1", t, a, b] = var
+        # a net that reaches a gate may run along a poly lane instead, under the metal of others
+        lanes = list(grid.frame.poly_levels)
+        if any(p[0] == "gate" for p in own):
+            for y in lanes:
+                for a in range(max(0, low), min(last, high) + 1):
+                    for b in range(a + 1, min(last, high) + 1):
+                        var = option(net, paths.names(paths.lane(y, a, b)))
+                        if var is not None:
+                            trunks["poly", y, a, b] = var
         track(f"trunk:{net}", z3.PbEq([(v, 1) for v in trunks.values()], 1) if trunks else z3.BoolVal(False))
         gates, links = _links(grid, paths, own)
         reached = {}
         for piece in own:
             choices = []
-            for t in grid.frame.tracks:
-                for column, names in _branches(grid, paths, net, piece, t):
-                    found = paths.names(names)
-                    if found is None or not _joined(set(found) | set(piece[3]), neighbours):
-                        continue
-                    var = option(net, found)
-                    if var is None:
-                        continue
-                    reaching = [v for (tt, a, b), v in trunks.items() if tt == t and a <= column <= b]
-                    track(f"branch:{net}", z3.Implies(var, z3.Or(reaching) if reaching else False))
-                    choices.append(var)
+            ways = [("m1", t, column, names) for t in grid.frame.tracks
+                    for column, names in _branches(grid, paths, net, piece, t)]
+            if any(key[0] == "poly" for key in trunks):
+                ways += [("poly", y, column, names) for y in lanes
+                         for column, names in _poly_branches(grid, paths, piece, y)]
+            for kind, level, column, names in ways:
+                found = paths.names(names)
+                if found is None or not found and len(piece[3]) > 1:
+                    continue
+                if not _joined(set(found) | set(piece[3]), neighbours):
+                    continue
+                var = option(net, found)
+                if var is None:
+                    continue
+                reaching = [v for (kk, tt, a, b), v in trunks.items() if kk == kind and tt == level and a <= column <= b]
+                track(f"branch:{net}", z3.Implies(var, z3.Or(reaching) if reaching else False))
+                choices.append(var)
             reached[piece] = z3.Or(choices) if choices else z3.BoolVal(False)
             track(f"branch:{net}", z3.AtMost(*choices, 1) if len(choices) > 1 else z3.BoolVal(True))
             if piece[0] != "gate":
@@ -614,24 +677,38 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), fo
                 track(f"branch:{net}", z3.Implies(z3.And(group + edges),
                                                   z3.Or([reached[gates[i]] for i in range(first, final + 1)])))
 
+    # one literal for each shape and net, defined by the options that hold it
+    on = {}
+    for (i, net), holding in sorted(holders.items(), key=lambda item: item[0]):
+        var = z3.Bool(f"on_{i}_{net}")
+        solver.add(var == z3.Or(holding))
+        on[i, net] = var
+    for i, element in enumerate(elements):
+        if element.net:
+            on[i, element.net] = z3.BoolVal(True)
+
     # via landings on the pins
     for i, element in enumerate(elements):
         if element.kind != "landing":
             continue
         for net in element.candidates:
-            touching = [j for j in neighbours[i] if (j, net) in holders]
+            touching = [j for j in neighbours[i] if (j, net) in on]
             if touching:
-                var = z3.Bool(f"landing_{i}_{net}")
-                holders.setdefault((i, net), []).append(var)
-                track(f"pins:{net}", z3.Implies(var, z3.Or([z3.Or(holders[j, net]) for j in touching])))
+                var = z3.Bool(f"on_{i}_{net}")
+                on[i, net] = var
+                track(f"pins:{net}", z3.Implies(var, z3.Or([on[j, net] for j in touching])))
 
-    on = {}
     used = []
     for i, element in enumerate(elements):
-        nets_here = [n for n in element.candidates if (i, n) in holders or element.net == n]
-        for net in nets_here:
-            on[i, net] = z3.BoolVal(True) if element.net == net else z3.Or(holders[i, net])
-        used.append(z3.Or([on[i, n] for n in nets_here]) if nets_here else z3.BoolVal(False))
+        nets_here = [n for n in element.candidates if (i, n) in on]
+        if element.net:
+            used.append(z3.BoolVal(True))
+        elif nets_here:
+            var = z3.Bool(f"used_{i}")
+            solver.add(var == z3.Or([on[i, n] for n in nets_here]))
+            used.append(var)
+        else:
+            used.append(z3.BoolVal(False))
         if len(nets_here) > 1:
             track("exclusive", z3.AtMost(*[on[i, n] for n in nets_here], 1))
 
@@ -667,8 +744,13 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), fo
         if element.offsets is not None:
             track("offset", z3.Implies(used[i], z3.Or([offset[o] for o in element.offsets])))
     for port in signal_ports:
-        landings = [on[i, port] for i, e in enumerate(elements) if e.kind == "landing" and (i, port) in on]
-        track(f"pins:{port}", z3.PbGe([(v, 1) for v in landings], 2) if landings else z3.BoolVal(False))
+        # two orientations at one grid point are one landing
+        points = {}
+        for i, e in enumerate(elements):
+            if e.kind == "landing" and (i, port) in on:
+                points.setdefault(e.name.rsplit("_", 1)[0], []).append(on[i, port])
+        reached = [z3.Or(found) for _, found in sorted(points.items())]
+        track(f"pins:{port}", z3.PbGe([(v, 1) for v in reached], PIN_LANDINGS) if reached else z3.BoolVal(False))
 
     for name, net in (force or {}).items():
         i = paths.index[name]
@@ -677,7 +759,38 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), fo
     assumptions = [groups[n] for n in names]
     stats = {"elements": len(elements), "touch": len(grid.touch), "close": len(grid.close),
              "options": count, "solves": 1}
-    status = solver.check(*assumptions)
+    least = int(round(grid.frame.rules["M1_d"] * 1e6))
+    widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
+
+    def check():
+        # metal1 pieces under the area rule are cut lazily: such a piece must grow by one more shape
+        for _ in range(AREA_ROUNDS):
+            status = solver.check(*assumptions)
+            stats["solves"] += 1
+            if status != z3.sat:
+                return status, None
+            model = solver.model()
+            chosen = {i: net for (i, net), var in on.items()
+                      if z3.is_true(model.eval(var, model_completion=True))}
+            small = _small_pieces(elements, chosen, least)
+            thin = _thin_joins(elements, chosen, widths)
+            if not small and not thin:
+                return status, model
+            for net, layer, group in thin:
+                track(f"width:{net}", z3.Not(z3.And([on[i, net] for i in group])))
+                if groups[f"width:{net}"] not in assumptions:
+                    assumptions.append(groups[f"width:{net}"])
+            for net, piece in small:
+                grow = sorted({j for i in piece for j in neighbours[i]
+                               if j not in piece and "M1" in elements[j].shapes and (j, net) in on})
+                track(f"area:{net}", z3.Implies(z3.And([on[i, net] for i in piece]),
+                                                z3.Or([on[j, net] for j in grow]) if grow else False))
+                if groups[f"area:{net}"] not in assumptions:
+                    assumptions.append(groups[f"area:{net}"])
+        return z3.unknown, None
+
+    stats["solves"] = 0
+    status, best = check()
     if status == z3.unsat:
         core = sorted(str(c).removeprefix("track:") for c in solver.unsat_core())
         stats["seconds"] = time.perf_counter() - started
@@ -685,22 +798,19 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), fo
                          core, "unsat")
     if status != z3.sat:
         raise RouteError(f"{grid.topology.name}: routing undecided within the resource limit "
-                         f"({solver.reason_unknown()})", (), "unknown")
+                         f"or {AREA_ROUNDS} rounds of area cuts ({solver.reason_unknown()})", (), "unknown")
 
     # fewer shapes, by a bounded number of tightening steps
     free = [used[i] for i, e in enumerate(elements) if not e.net]
-    best = solver.model()
     for _ in range(shrink):
         size = sum(1 for u in free if z3.is_true(best.eval(u, model_completion=True)))
         solver.push()
         solver.add(z3.PbLe([(u, 1) for u in free], size - 1))
-        status = solver.check(*assumptions)
-        stats["solves"] += 1
-        if status == z3.sat:
-            best = solver.model()
+        status, model = check()
         solver.pop()
         if status != z3.sat:
             break
+        best = model
 
     chosen = {}
     for (i, net), var in on.items():
@@ -710,6 +820,45 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), fo
     stats["seconds"] = time.perf_counter() - started
     stats["shapes"] = len(chosen)
     return Routing(grid, grid.offsets[picked.pop()], chosen, stats)
+
+
+def _thin_joins(elements, chosen, widths):
+    """(net, layer, element indices) around each place where a net's merged shapes are under the width rule"""
+    found = []
+    for net in sorted(set(chosen.values())):
+        for layer, width in sorted(widths.items()):
+            members = [i for i, n in chosen.items() if n == net and layer in elements[i].shapes]
+            region = db.Region()
+            for i in members:
+                for box in elements[i].shapes[layer]:
+                    region.insert(db.Box(*box))
+            for pair in region.merged().width_check(width).each():
+                spot = pair.bbox().enlarged(1, 1)
+                group = sorted(i for i in members if not elements[i].net
+                               and any(db.Box(*box).overlaps(spot) or db.Box(*box).touches(spot)
+                                       for box in elements[i].shapes[layer]))
+                if group:
+                    found.append((net, layer, group))
+    return found
+
+
+def _small_pieces(elements, chosen, least):
+    """(net, element indices) of each joined metal1 piece whose merged area is under the rule"""
+    found = []
+    for net in sorted(set(chosen.values())):
+        members = [i for i, n in chosen.items() if n == net and "M1" in elements[i].shapes]
+        region = db.Region()
+        for i in members:
+            for box in elements[i].shapes["M1"]:
+                region.insert(db.Box(*box))
+        for polygon in region.merged().each():
+            if polygon.area() >= least:
+                continue
+            piece = {i for i in members
+                     if any(db.Region(db.Box(*box)).interacting(db.Region(polygon)).count()
+                            for box in elements[i].shapes["M1"])}
+            found.append((net, piece))
+    return found
 
 
 def _edge_ends(element, grid):

@@ -49,7 +49,7 @@ class Topology:
             raise TopologyError(f"{self.name}: device names repeat")
         if not self.devices:
             raise TopologyError(f"{self.name}: no devices")
-        nets = self.nets()
+        nets = self.nets() + [d.bulk for d in self.devices]
         for port in self.ports:
             if port not in nets:
                 raise TopologyError(f"{self.name}: port {port} is on no device")

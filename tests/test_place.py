@@ -1,0 +1,384 @@
+import itertools
+import math
+from pathlib import Path
+
+import pytest
+
+from vimux import cells, place
+from vimux.generate import frame_for
+from vimux.kit import read_template
+from vimux.place import Placement, Placer, PlaceError, Slot, brute_force, clash, pair_columns, slots_for
+from vimux.rules import load_rules
+from vimux.topology import Topology, TopologyError, load
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+UNLOADABLE = {}
+MISMEASURED = {}
+
+
+def case_params(known):
+    paths = sorted(CASES.glob("*.toml"))
+    assert paths, f"no topologies in {CASES}"
+    return [pytest.param(path, id=path.stem, marks=known.get(path.stem, ())) for path in paths]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    rules = load_rules()
+    return read_template(rules=rules), rules
+
+
+def frame_of(topology, kit):
+    template, rules = kit
+    return frame_for(topology, template, rules)
+
+
+def case(stem):
+    return load(CASES / f"{stem}.toml")
+
+
+def arrangements(columns):
+    choices = [list(itertools.product(*[(False, True) if d else (False,) for d in (c.p, c.n)]))
+               for c in columns]
+    for order in itertools.permutations(range(len(columns))):
+        for flips in itertools.product(*[choices[c] for c in order]):
+            yield order, flips
+
+
+def narrowest(columns, frame):
+    placements = {}
+    for order, flips in arrangements(columns):
+        slots = slots_for(columns, order, flips)
+        placements[slots] = frame.sites(len(slots))
+    least = min(placements.values())
+    # with one site or more per slot, a placement of least width has no break beyond those forced
+    assert all(frame.sites(k + 1) > frame.sites(k) for k in range(1, 2 * len(columns)))
+    return {Placement(slots, sites) for slots, sites in placements.items() if sites == least}
+
+
+def check_placement(placement, columns, frame):
+    slots = placement.slots
+    assert slots and slots[0] is not None and slots[-1] is not None, f"break at an end: {slots}"
+    assert all(a is not None or b is not None for a, b in zip(slots, slots[1:])), f"two breaks in a row: {slots}"
+    assert sorted(s.column for s in slots if s is not None) == list(range(len(columns)))
+    for left, right in zip(slots, slots[1:]):
+        if left is not None and right is not None:
+            assert not clash(columns[left.column], columns[right.column], left, right), \
+                f"facing nets differ: {placement.describe(columns)}"
+    for slot in slots:
+        if slot is not None:
+            assert not (slot.p_flip and columns[slot.column].p is None)
+            assert not (slot.n_flip and columns[slot.column].n is None)
+    assert placement.sites == frame.sites(len(slots))
+
+
+def forced_breaks_only(placement, columns):
+    slots = placement.slots
+    for index, slot in enumerate(slots):
+        if slot is None:
+            left, right = slots[index - 1], slots[index + 1]
+            assert clash(columns[left.column], columns[right.column], left, right), \
+                f"break between columns that could share: {placement.describe(columns)}"
+
+
+def reversed_topology(topology):
+    return Topology(topology.name, topology.inputs, topology.outputs, tuple(reversed(topology.devices)),
+                    topology.functions, topology.three_state)
+
+
+# solver against enumeration
+
+
+@pytest.mark.parametrize("path", case_params(UNLOADABLE | MISMEASURED))
+def test_case_matches_brute_force(path, kit):
+    topology = load(path)
+    assert len(topology.devices) <= 6, f"{path.name}: brute force is run on six devices or fewer"
+    frame = frame_of(topology, kit)
+    placement = Placer(topology, frame).solve()
+    assert placement.sites == brute_force(topology, frame)
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_cell_matches_brute_force(name, kit):
+    topology = cells.cell(name)
+    frame = frame_of(topology, kit)
+    assert Placer(topology, frame).solve().sites == brute_force(topology, frame)
+
+
+def test_einv_least_width(kit):
+    topology = cells.einv_1()
+    frame = frame_of(topology, kit)
+    assert brute_force(topology, frame) == 6
+    assert Placer(topology, frame).solve().sites == 6
+
+
+def test_brute_force_flips_lone_nmos(kit):
+    topology = case("pulldown_stack")
+    frame = frame_of(topology, kit)
+    least = min(placement.sites for placement in narrowest(pair_columns(topology), frame))
+    assert least == 5
+    assert brute_force(topology, frame) == least
+
+
+@pytest.mark.parametrize("stem", ["nand2", "aoi21", "tristate_stage"])
+def test_reversed_devices(stem, kit):
+    topology = case(stem)
+    backward = reversed_topology(topology)
+    frame = frame_of(topology, kit)
+    forward_sites = Placer(topology, frame).solve().sites
+    backward_sites = Placer(backward, frame).solve().sites
+    assert forward_sites == brute_force(topology, frame)
+    assert backward_sites == brute_force(backward, frame)
+    assert forward_sites == backward_sites
+
+
+# enumeration count
+
+
+def test_six_singles_count(kit, monkeypatch):
+    topology = case("six_singles")
+    columns = pair_columns(topology)
+    assert len(columns) == 6 and all(len(c.devices) == 1 for c in columns)
+    assert sum(1 for _ in arrangements(columns)) == 46080 == math.factorial(6) * 2 ** 6
+
+    calls = []
+
+    def counted(columns, order, flips):
+        calls.append((tuple(order), tuple(tuple(f) for f in flips)))
+        return slots_for(columns, order, flips)
+
+    monkeypatch.setattr(place, "slots_for", counted)
+    brute_force(topology, frame_of(topology, kit))
+    assert len(calls) == 46080
+
+
+def test_six_singles_cases_differ(kit, monkeypatch):
+    topology = case("six_singles")
+    calls = set()
+
+    def counted(columns, order, flips):
+        calls.add((tuple(order), tuple(tuple(f) for f in flips)))
+        return slots_for(columns, order, flips)
+
+    monkeypatch.setattr(place, "slots_for", counted)
+    brute_force(topology, frame_of(topology, kit))
+    assert len(calls) == 46080
+
+
+# least width
+
+
+def test_hand_placements(kit):
+    topology = case("nand2")
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    assert [c.label for c in columns] == ["MP_A+MN_A", "MP_B+MN_B"]
+    shared = Placement((Slot(1, False, False), Slot(0, True, False)), 4)
+    broken = Placement((Slot(0, False, False), None, Slot(1, False, False)), 5)
+    assert not clash(columns[1], columns[0], shared.slots[0], shared.slots[1])
+    assert clash(columns[0], columns[1], broken.slots[0], broken.slots[2])
+    for placement in (shared, broken):
+        check_placement(placement, columns, frame)
+    assert frame.sites(len(shared.slots)) < frame.sites(len(broken.slots))
+
+    for first, second in ((shared, broken), (broken, shared)):
+        placer = Placer(topology, frame)
+        placer.cut(first)
+        placer.cut(second)
+        found = placer.solve()
+        assert found.sites == shared.sites
+        assert found not in (shared, broken)
+        check_placement(found, columns, frame)
+
+
+@pytest.mark.parametrize("stem", ["inverter", "nand2", "nor2", "aoi21", "tristate_stage", "pulldown_stack"])
+def test_narrowest_come_first(stem, kit):
+    topology = case(stem)
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    expected = narrowest(columns, frame)
+    least = next(iter(expected)).sites
+
+    placer = Placer(topology, frame)
+    found = set()
+    for _ in expected:
+        placement = placer.solve()
+        check_placement(placement, columns, frame)
+        found.add(placement)
+        placer.cut(placement)
+    assert found == expected
+    if stem == "inverter":
+        with pytest.raises(PlaceError) as error:
+            placer.solve()
+        assert sorted(error.value.core) == [f"cut_{i}" for i in range(len(expected))]
+    else:
+        assert placer.solve().sites == least + 1
+
+
+def test_einv_narrowest_come_first(kit):
+    topology = cells.einv_1()
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    expected = narrowest(columns, frame)
+    assert len(expected) == 32
+    placer = Placer(topology, frame)
+    found = set()
+    for _ in expected:
+        placement = placer.solve()
+        assert placement.sites == 6
+        found.add(placement)
+        placer.cut(placement)
+    assert found == expected
+    assert placer.solve().sites == 7
+
+
+# placements are legal
+
+
+@pytest.mark.parametrize("path", case_params(UNLOADABLE))
+def test_first_placement_legal(path, kit):
+    topology = load(path)
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    placement = Placer(topology, frame).solve()
+    check_placement(placement, columns, frame)
+    forced_breaks_only(placement, columns)
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_cell_placement_legal(name, kit):
+    topology = cells.cell(name)
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    placement = Placer(topology, frame).solve()
+    check_placement(placement, columns, frame)
+    forced_breaks_only(placement, columns)
+
+
+def test_no_trailing_break_after_cuts(kit):
+    topology = case("nand2")
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    placer = Placer(topology, frame)
+    for _ in range(8):
+        placement = placer.solve()
+        check_placement(placement, columns, frame)
+        placer.cut(placement)
+
+
+def test_no_trailing_break_with_min_sites(kit):
+    topology = case("nor2")
+    frame = frame_of(topology, kit)
+    placer = Placer(topology, frame)
+    placer.min_sites = placer.solve().sites + 1
+    check_placement(placer.solve(), pair_columns(topology), frame)
+
+
+def test_min_sites(kit):
+    topology = case("aoi21")
+    frame = frame_of(topology, kit)
+    placer = Placer(topology, frame)
+    least = placer.solve().sites
+    placer.min_sites = least + 1
+    assert placer.solve().sites == least + 1
+
+    # three columns take five slots at most
+    placer.min_sites = frame.sites(5)
+    assert placer.solve().sites == frame.sites(5)
+    placer.min_sites = frame.sites(5) + 1
+    with pytest.raises(PlaceError) as error:
+        placer.solve()
+    assert error.value.core == (f"min_sites>={frame.sites(5) + 1}",)
+
+
+# infeasible
+
+
+@pytest.mark.parametrize("stem", ["nand2", "aoi21", "six_singles"])
+def test_max_sites(stem, kit):
+    topology = case(stem)
+    frame = frame_of(topology, kit)
+    least = brute_force(topology, frame)
+    assert Placer(topology, frame, max_sites=least).solve().sites == least
+    with pytest.raises(PlaceError) as error:
+        Placer(topology, frame, max_sites=least - 1).solve()
+    assert error.value.core == (f"max_sites<={least - 1}",)
+    assert f"max_sites<={least - 1}" in str(error.value)
+
+
+def test_max_sites_einv(kit):
+    topology = cells.einv_1()
+    frame = frame_of(topology, kit)
+    assert Placer(topology, frame, max_sites=6).solve().sites == 6
+    with pytest.raises(PlaceError) as error:
+        Placer(topology, frame, max_sites=5).solve()
+    assert list(error.value.core) == ["max_sites<=5"]
+
+
+# determinism and cuts
+
+
+@pytest.mark.parametrize("stem", ["aoi21", "six_singles"])
+def test_deterministic(stem, kit):
+    topology = case(stem)
+    frame = frame_of(topology, kit)
+    assert Placer(topology, frame).solve() == Placer(topology, frame).solve()
+
+
+def test_deterministic_einv(kit):
+    topology = cells.einv_1()
+    frame = frame_of(topology, kit)
+    first, second = Placer(topology, frame), Placer(topology, frame)
+    for _ in range(3):
+        a, b = first.solve(), second.solve()
+        assert a == b
+        first.cut(a)
+        second.cut(b)
+
+
+@pytest.mark.parametrize("stem", ["nand2", "nor2", "aoi21", "tristate_stage", "six_singles"])
+def test_cut_then_solve(stem, kit):
+    topology = case(stem)
+    frame = frame_of(topology, kit)
+    placer = Placer(topology, frame)
+    first = placer.solve()
+    placer.cut(first)
+    second = placer.solve()
+    assert second != first
+    assert second.sites >= first.sites
+
+
+# topology files
+
+
+def test_missing_topology(tmp_path):
+    with pytest.raises(TopologyError, match="no such topology file"):
+        load(tmp_path / "nokit.toml")
+
+
+def test_garbled_topology(tmp_path):
+    text = (CASES / "inverter.toml").read_text()
+    path = tmp_path / "garbled.toml"
+    path.write_text(text[:text.index("kind") + 8])
+    with pytest.raises(TopologyError, match="garbled.toml"):
+        load(path)
+
+
+def test_topology_entry_missing(tmp_path):
+    text = (CASES / "inverter.toml").read_text()
+    path = tmp_path / "gateless.toml"
+    path.write_text(text.replace('gate = "A"\n', "", 1))
+    with pytest.raises(TopologyError, match="gate"):
+        load(path)
+
+
+def test_tgate_loads():
+    assert len(case("tgate").devices) == 2
+
+
+def test_describe_tells_flips_apart():
+    columns = pair_columns(load(CASES / "inverter.toml"))
+    p_flipped = Placement((Slot(0, True, False),), 3).describe(columns)
+    n_flipped = Placement((Slot(0, False, True),), 3).describe(columns)
+    assert p_flipped != n_flipped

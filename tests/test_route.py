@@ -1,0 +1,640 @@
+import dataclasses
+import functools
+import json
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vimux import __main__ as cli
+from vimux import cells, draw, generate, place, route
+from vimux.frame import nm
+from vimux.kit import read_template
+from vimux.rules import load_rules
+from vimux.topology import SUPPLIES, load
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build"
+CROWDED = CASES / "route_crowded.toml"
+INVERTER = CASES / "inverter.toml"
+LOOSENED = ROOT / "tests" / "faults" / "cnt_c_loosened.patch"
+LIBRARY = sorted(cells.CELLS)
+PATCHED_CELL = "vimux_mux2i_1"
+CORE_WORDS = ("short", "exclusive", "offset")
+CORE_NET_GROUPS = ("branch", "trunk", "pins")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    rules = load_rules()
+    return read_template(rules=rules), rules
+
+
+def grid_for(topology, placement, kit):
+    template, rules = kit
+    frame = generate.frame_for(topology, template, rules)
+    return route.build_grid(topology, placement, frame, place.pair_columns(topology))
+
+
+def first_placement(topology, kit):
+    template, rules = kit
+    return place.Placer(topology, generate.frame_for(topology, template, rules)).solve()
+
+
+def placed_path(cell):
+    path = BUILD / "place" / f"{cell}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: the library placement is built by make before pytest "
+                    f"(make place, or make check)")
+    return path
+
+
+def placed(cell):
+    return json.loads(placed_path(cell).read_text())
+
+
+def built_file(kind, cell, suffix):
+    path = BUILD / kind / f"{cell}.{suffix}"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make builds it before pytest")
+    return path
+
+
+# checks on placement records
+
+
+def tries_text(cell, data):
+    lines = [f"{cell}: accepted {data['sites']} sites, {len(data['tries'])} tries"]
+    for number, attempt in enumerate(data["tries"], 1):
+        line = f"  {number}. {attempt['placement']}  ({attempt['sites']} sites) {attempt['status']}"
+        if attempt["core"]:
+            line += f", core: {', '.join(attempt['core'])}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def tries_faults(data):
+    tries = data["tries"]
+    if not tries:
+        return ["no tries recorded"]
+    faults = []
+    first, last = tries[0], tries[-1]
+    if first["status"] != "unsat":
+        faults.append(f"first try {first['placement']} is {first['status']}, not rejected as unsat")
+    for number, attempt in enumerate(tries[:-1], 1):
+        if attempt["status"] != "unsat" or not attempt["core"]:
+            faults.append(f"try {number} ({attempt['placement']}) is {attempt['status']} "
+                          f"with core {attempt['core']}, not unsat with a core")
+    if last["status"] != "routed":
+        faults.append(f"last try {last['placement']} is {last['status']}, not routed")
+    if last["sites"] != data["sites"]:
+        faults.append(f"last try takes {last['sites']} sites, the accepted placement {data['sites']}")
+    if data["sites"] < first["sites"]:
+        faults.append(f"accepted placement of {data['sites']} sites is narrower than the first tried "
+                      f"({first['sites']} sites)")
+    return faults
+
+
+def record(sites_by_try, statuses, cores, accepted):
+    tries = [{"placement": f"order {number}", "sites": sites, "status": status, "core": list(core)}
+             for number, (sites, status, core) in enumerate(zip(sites_by_try, statuses, cores), 1)]
+    return {"cell": "case", "slots": [], "sites": accepted, "tries": tries}
+
+
+def test_tries_faults_accepts_iteration():
+    data = record([6, 6, 7], ["unsat", "unsat", "routed"], [["pins:A"], ["short"], []], 7)
+    assert tries_faults(data) == []
+
+
+def test_tries_faults_first_routed():
+    data = record([6], ["routed"], [[]], 6)
+    assert any("first try" in fault for fault in tries_faults(data))
+
+
+def test_tries_faults_empty_core():
+    data = record([6, 6], ["unsat", "routed"], [[], []], 6)
+    assert any("not unsat with a core" in fault for fault in tries_faults(data))
+
+
+def test_tries_faults_unknown_first():
+    data = record([6, 6], ["unknown", "routed"], [[], []], 6)
+    faults = tries_faults(data)
+    assert any("first try" in fault for fault in faults)
+
+
+def test_tries_faults_widths():
+    # one site narrower fails, one site wider and equal pass
+    narrower = record([7, 6], ["unsat", "routed"], [["short"], []], 6)
+    wider = record([6, 7], ["unsat", "routed"], [["short"], []], 7)
+    assert any("narrower" in fault for fault in tries_faults(narrower))
+    assert tries_faults(wider) == []
+    assert tries_faults(record([6, 6], ["unsat", "routed"], [["short"], []], 6)) == []
+
+
+def test_tries_faults_last_unrouted():
+    data = record([6, 6], ["unsat", "unsat"], [["short"], ["short"]], 6)
+    assert any("last try" in fault for fault in tries_faults(data))
+
+
+def test_tries_faults_accepted_differs():
+    data = record([6, 7], ["unsat", "routed"], [["short"], []], 6)
+    assert any("accepted placement 6" in fault for fault in tries_faults(data))
+
+
+def test_tries_faults_garbled():
+    with pytest.raises(KeyError):
+        tries_faults({"cell": "case", "sites": 6})
+    assert tries_faults({"cell": "case", "sites": 6, "tries": []}) == ["no tries recorded"]
+
+
+# checks on drawn layouts
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def layout_faults(path, cell, ports, sites, template, least_area):
+    """what the drawn GDS breaks of the template: M1_d pieces, pins and labels, boundary"""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"{path}: not a readable GDS ({error})") from None
+    tops = [top.name for top in layout.top_cells()]
+    if tops != [cell]:
+        return [f"top cells are {tops}, not {cell}"]
+    top = layout.cell(cell)
+    layers = template.layers
+    scale = round(1 / layout.dbu)
+    faults = []
+
+    # metal1 area
+    least = round(least_area * scale * scale)
+    for polygon in region(layout, top, layers["Metal1"]).merged().each():
+        if polygon.area() < least:
+            faults.append(f"Metal1 piece at {polygon.bbox()} has {polygon.area()} dbu2, under {least}")
+
+    # pins and labels
+    metal = region(layout, top, layers["Metal1"])
+    pins = region(layout, top, layers["Metal1.pin"])
+    if not (pins - metal).is_empty():
+        faults.append("pin shapes stick out of Metal1")
+    labels = {}
+    text_index = layout.find_layer(*layers["Metal1.text"])
+    if text_index is not None:
+        for shape in top.shapes(text_index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text_string, []).append(shape.text_pos)
+    for port in ports:
+        spots = labels.get(port, [])
+        if len(spots) != 1:
+            faults.append(f"port {port} has {len(spots)} labels")
+            continue
+        if not any(polygon.inside(spots[0]) for polygon in pins.each()):
+            faults.append(f"label {port} at {spots[0]} is on no pin shape")
+    for name in sorted(set(labels) - set(ports)):
+        faults.append(f"label {name} names no port")
+
+    # boundary of whole sites
+    site = round(template.site_width * scale)
+    height = round(template.height * scale)
+    boundary = list(region(layout, top, layers["prBoundary"]).each())
+    if len(boundary) != 1 or not boundary[0].is_box():
+        return faults + [f"prBoundary is {len(boundary)} shapes, not one box"]
+    box = boundary[0].bbox()
+    if (box.left, box.bottom, box.top) != (0, 0, height) or box.right <= 0:
+        faults.append(f"prBoundary is {box}, not 0,0 to a width by {height}")
+    if box.right % site:
+        faults.append(f"prBoundary width {box.right} is not whole sites of {site}")
+    elif box.right // site != sites:
+        faults.append(f"prBoundary is {box.right // site} sites wide, the placement states {sites}")
+    return faults
+
+
+def write_layout(path, template, metal, pins, texts, boundary, name="case"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    layers = {key: layout.layer(*value) for key, value in template.layers.items()}
+    for box in metal:
+        top.shapes(layers["Metal1"]).insert(db.Box(*box))
+    for box in pins:
+        top.shapes(layers["Metal1.pin"]).insert(db.Box(*box))
+    for text, x, y in texts:
+        top.shapes(layers["Metal1.text"]).insert(db.Text(text, db.Trans(db.Vector(x, y))))
+    top.shapes(layers["prBoundary"]).insert(db.Box(*boundary))
+    layout.write(str(path))
+    return path
+
+
+def sample(tmp_path, template, pin=(300, 1000, 600, 1300), label=(450, 1150), width=960, name="sample"):
+    rails = [(0, -220, width, 220), (0, 3560, width, 4000)]
+    texts = [("A", *label), ("VSS", 480, 0), ("VDD", 480, 3780)]
+    return write_layout(tmp_path / f"{name}.gds", template, rails + [pin], rails + [pin], texts,
+                        (0, 0, width, 3780))
+
+
+def sample_faults(path, kit, sites=2):
+    template, rules = kit
+    return layout_faults(path, "case", ("A", "VDD", "VSS"), sites, template, rules["M1_d"])
+
+
+def test_layout_faults_clean(tmp_path, kit):
+    assert sample_faults(sample(tmp_path, kit[0]), kit) == []
+
+
+def test_layout_faults_area_at_limit(tmp_path, kit):
+    # 300 x 300 nm is exactly M1_d, one row less is under it
+    assert sample_faults(sample(tmp_path, kit[0], pin=(300, 1000, 600, 1300)), kit) == []
+    faults = sample_faults(sample(tmp_path, kit[0], pin=(300, 1000, 600, 1299)), kit)
+    assert len(faults) == 1 and "under 90000" in faults[0]
+
+
+def test_layout_faults_label_off_pin(tmp_path, kit):
+    faults = sample_faults(sample(tmp_path, kit[0], label=(450, 1400)), kit)
+    assert faults == ["label A at 450,1400 is on no pin shape"]
+
+
+def test_layout_faults_missing_label(tmp_path, kit):
+    template, rules = kit
+    path = sample(tmp_path, template)
+    faults = layout_faults(path, "case", ("A", "B", "VDD", "VSS"), 2, template, rules["M1_d"])
+    assert faults == ["port B has 0 labels"]
+
+
+def test_layout_faults_boundary_off_sites(tmp_path, kit):
+    faults = sample_faults(sample(tmp_path, kit[0], width=961), kit)
+    assert any("not whole sites" in fault for fault in faults)
+
+
+def test_layout_faults_width_mismatch(tmp_path, kit):
+    path = sample(tmp_path, kit[0])
+    assert any("2 sites wide, the placement states 3" in f for f in sample_faults(path, kit, sites=3))
+    assert any("2 sites wide, the placement states 1" in f for f in sample_faults(path, kit, sites=1))
+
+
+def test_layout_faults_wrong_top(tmp_path, kit):
+    template, rules = kit
+    path = sample(tmp_path, template)
+    faults = layout_faults(path, "nokit_cell", ("A", "VDD", "VSS"), 2, template, rules["M1_d"])
+    assert faults == ["top cells are ['case'], not nokit_cell"]
+
+
+def test_layout_faults_missing_and_garbled(tmp_path, kit):
+    with pytest.raises(FileNotFoundError):
+        sample_faults(tmp_path / "absent.gds", kit)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(sample(tmp_path, kit[0]).read_bytes()[:100])
+    with pytest.raises(ValueError, match="not a readable GDS"):
+        sample_faults(garbled, kit)
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_drawn_layout(cell, kit):
+    template, rules = kit
+    data = placed(cell)
+    topology = cells.cell(cell)
+    ports = tuple(topology.inputs) + tuple(topology.outputs) + SUPPLIES
+    path = built_file("gds", cell, "gds")
+    faults = layout_faults(path, cell, ports, data["sites"], template, rules["M1_d"])
+    assert faults == [], f"{path}:\n" + "\n".join(faults)
+
+
+# unroutable placement
+
+
+def core_faults(core, topology, rules):
+    nets = set(topology.nets()) | set(SUPPLIES)
+    faults = []
+    for name in core:
+        group, _, subject = name.partition(":")
+        if name in CORE_WORDS:
+            continue
+        if group in CORE_NET_GROUPS and subject in nets:
+            continue
+        if group == "space" and subject in rules:
+            continue
+        faults.append(name)
+    return faults
+
+
+def test_core_faults(kit):
+    topology = load(CROWDED)
+    named = ("branch:A", "trunk:Y", "pins:C", "branch:VDD", "space:M1_b", "short", "exclusive", "offset")
+    assert core_faults(named, topology, kit[1]) == []
+    odd = ("branch:Q", "space:M9_z", "placement", "pins")
+    assert core_faults(odd, topology, kit[1]) == list(odd)
+
+
+@pytest.fixture(scope="module")
+def crowded_error(kit):
+    topology = load(CROWDED)
+    grid = grid_for(topology, first_placement(topology, kit), kit)
+    with pytest.raises(route.RouteError) as caught:
+        route.route(grid)
+    return grid, caught.value
+
+
+def test_crowded_unsat(crowded_error, kit):
+    grid, error = crowded_error
+    assert error.status == "unsat"
+    assert error.core, "unsat without a core"
+    assert core_faults(error.core, grid.topology, kit[1]) == [], f"unnamed groups in {error.core}"
+    assert grid.placement_text in str(error)
+
+
+def test_crowded_place_fails(crowded_error, tmp_path, monkeypatch, capsys):
+    grid, error = crowded_error
+    monkeypatch.chdir(tmp_path)
+    # MAX_TRIES is bound as a default at import, so the limit goes in through the call
+    monkeypatch.setattr(generate, "generate", functools.partial(generate.generate, max_tries=2))
+    assert cli.main(["place", str(CROWDED)]) == 1
+    err = capsys.readouterr().err
+    assert "no routable placement in 2 tries" in err, err
+    tried = [line.strip() for line in err.splitlines() if line.startswith("  ")]
+    assert len(tried) == 2, err
+    assert tried[0] == f"{grid.placement_text}: {', '.join(error.core)}", err
+    second, _, second_core = tried[1].partition(": ")
+    assert second != grid.placement_text and second_core, err
+
+    assert cli.main(["draw", str(CROWDED)]) == 1
+    assert not (tmp_path / "build" / "place").exists()
+    assert not (tmp_path / "build" / "gds").exists()
+
+
+# resource limit
+
+
+@pytest.fixture(scope="module")
+def inverter_grid(kit):
+    topology = load(INVERTER)
+    return grid_for(topology, first_placement(topology, kit), kit)
+
+
+@pytest.fixture(scope="module")
+def inverter_routing(inverter_grid):
+    return route.route(inverter_grid)
+
+
+def test_resource_limit_unknown(inverter_grid, inverter_routing):
+    with pytest.raises(route.RouteError) as caught:
+        route.route(inverter_grid, resource_limit=1000)
+    assert caught.value.status == "unknown"
+    assert caught.value.core == ()
+    assert "resource limit" in str(caught.value)
+
+    # the same grid routes under the default limit
+    assert inverter_routing.stats["shapes"] > 0
+
+
+def test_inverter_routing_draws(inverter_routing):
+    # the router has no M1_d constraint, so only draw catches a small Metal1 piece
+    layout = draw.layout(inverter_routing)
+    assert layout.top_cells()[0].name == "case_inverter"
+
+
+def test_resource_limit_place_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(generate, "route", functools.partial(route.route, resource_limit=1000))
+    assert cli.main(["place", str(INVERTER)]) == 1
+    err = capsys.readouterr().err
+    assert "resource limit" in err, err
+    assert not (tmp_path / "build" / "place").exists()
+    assert not (tmp_path / "build" / "gds").exists()
+
+
+# placement and routing iterate
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_tries(cell):
+    data = placed(cell)
+    text = tries_text(cell, data)
+    print(text)
+    faults = tries_faults(data)
+    assert faults == [], "\n".join(faults) + "\n" + text
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_accepted_slots_match_last_try(cell):
+    data = placed(cell)
+    columns = place.pair_columns(cells.cell(cell))
+    assert cli._placement(data).describe(columns) == data["tries"][-1]["placement"]
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_first_try_is_first_placement(cell, kit):
+    data = placed(cell)
+    topology = cells.cell(cell)
+    first = first_placement(topology, kit)
+    assert first.describe(place.pair_columns(topology)) == data["tries"][0]["placement"]
+
+
+# determinism
+
+
+@pytest.mark.parametrize("name", [CROWDED.stem, *LIBRARY])
+def test_placement_repeats(name, kit):
+    topology = load(CASES / f"{name}.toml") if name == CROWDED.stem else cells.cell(name)
+    assert first_placement(topology, kit) == first_placement(topology, kit)
+
+
+@dataclasses.dataclass
+class Builds:
+    copies: dict
+    failures: dict
+
+
+def copy_tree(destination, cell_names):
+    for folder in ("vimux", "rules", "cells"):
+        shutil.copytree(ROOT / folder, destination / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(CASES, destination / "tests" / "cases")
+    (destination / "build" / "place").mkdir(parents=True)
+    for cell in cell_names:
+        shutil.copy(BUILD / "place" / f"{cell}.json", destination / "build" / "place")
+    return destination
+
+
+def run_steps(copy, cell, steps):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    for step in steps:
+        done = subprocess.run([sys.executable, "-m", "vimux", step, cell], cwd=copy, env=environment,
+                              capture_output=True, text=True)
+        if done.returncode:
+            return f"{step} {cell} in {copy.name}: exit {done.returncode}\n{done.stdout}{done.stderr}"
+    return None
+
+
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    """route, draw and abstract from build/place, twice, and the patched mux once"""
+    ready = [cell for cell in LIBRARY if (BUILD / "place" / f"{cell}.json").is_file()]
+    base = tmp_path_factory.mktemp("builds")
+    copies = {name: copy_tree(base / name, ready) for name in ("first", "second", "patched")}
+    failures = {}
+    applied = subprocess.run(["patch", "-p1", "-i", str(LOOSENED)], cwd=copies["patched"],
+                             capture_output=True, text=True)
+    if applied.returncode:
+        failures["patched", PATCHED_CELL] = f"patch failed:\n{applied.stdout}{applied.stderr}"
+    jobs = [(name, cell, ("route", "draw", "abstract")) for name in ("first", "second") for cell in ready]
+    if PATCHED_CELL in ready and not applied.returncode:
+        jobs.append(("patched", PATCHED_CELL, ("route", "draw")))
+    with ThreadPoolExecutor(max_workers=len(jobs) or 1) as pool:
+        results = list(pool.map(lambda job: run_steps(copies[job[0]], job[1], job[2]), jobs))
+    for (name, cell, _), failure in zip(jobs, results):
+        if failure:
+            failures[name, cell] = failure
+    return Builds(copies, failures)
+
+
+def output(builds, name, cell, kind, suffix):
+    placed_path(cell)
+    assert (name, cell) not in builds.failures, builds.failures[name, cell]
+    return builds.copies[name] / "build" / kind / f"{cell}.{suffix}"
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_rebuild_is_byte_equal(cell, builds):
+    for kind, suffix in (("gds", "gds"), ("lef", "lef")):
+        first = output(builds, "first", cell, kind, suffix).read_bytes()
+        second = output(builds, "second", cell, kind, suffix).read_bytes()
+        assert first == second, f"two builds of {cell}.{suffix} differ"
+        assert first == built_file(kind, cell, suffix).read_bytes(), \
+            f"{cell}.{suffix} rebuilt from build/place differs from build/{kind}"
+
+
+# rule fault
+
+
+class PatchedBuildFailed(Exception):
+    pass
+
+
+STRANDED = ("loosened Cnt_c moves the NMOS contact row from 0.63 to 0.61 um, so the contact Metal1 "
+            "ends 20 nm short of the 0.84 um track, and no branch reaches it or any placement routes")
+
+
+@pytest.fixture(scope="module")
+def loosened_rules(tmp_path_factory):
+    copy = tmp_path_factory.mktemp("loosened")
+    shutil.copytree(ROOT / "rules", copy / "rules")
+    subprocess.run(["patch", "-p1", "-i", str(LOOSENED)], cwd=copy, check=True, capture_output=True)
+    return load_rules(copy / "rules" / "sg13g2.toml")
+
+
+def stranded_stacks(frame, topology):
+    """strips whose contact Metal1, as build_grid draws it, meets no track"""
+    cap = nm(frame.rules["Cnt_a"]) // 2 + nm(frame.rules["M1_c1"])
+    half = nm(frame.rules["M1_a"]) // 2
+    stranded = set()
+    for device in topology.devices:
+        rows = frame.strip_contacts(device.kind, device.width)
+        if not rows:
+            stranded.add(f"{device.kind} strip at {device.width} um has no contact row")
+            continue
+        bottom, top = rows[0] - cap, rows[-1] + cap
+        if not any(bottom - half <= track <= top + half for track in frame.tracks):
+            stranded.add(f"{device.kind} strip at {device.width} um: contact Metal1 {bottom} to {top} nm "
+                         f"meets no track of {frame.tracks}")
+    return sorted(stranded)
+
+
+def stack_reach(frame, kind, width):
+    """lowest and highest track centre that still meets the contact Metal1 of a strip"""
+    cap = nm(frame.rules["Cnt_a"]) // 2 + nm(frame.rules["M1_c1"])
+    half = nm(frame.rules["M1_a"]) // 2
+    rows = frame.strip_contacts(kind, width)
+    return rows[0] - cap - half, rows[-1] + cap + half
+
+
+def test_stranded_stacks_limit(kit):
+    template, rules = kit
+    topology = cells.cell("vimux_einv_1")
+    frame = generate.frame_for(topology, template, rules)
+    n_reach = stack_reach(frame, "n", 0.74)[1]
+    p_reach = stack_reach(frame, "p", 1.12)[0]
+    assert stranded_stacks(dataclasses.replace(frame, tracks=(n_reach, p_reach)), topology) == []
+    n_short = stranded_stacks(dataclasses.replace(frame, tracks=(n_reach + 5, p_reach)), topology)
+    p_short = stranded_stacks(dataclasses.replace(frame, tracks=(n_reach, p_reach - 5)), topology)
+    assert len(n_short) == 1 and n_short[0].startswith("n strip")
+    assert len(p_short) == 1 and p_short[0].startswith("p strip")
+
+
+def test_stranded_stacks_no_contact_row(kit):
+    template, rules = kit
+    topology = load(INVERTER)
+    narrow = dataclasses.replace(topology, devices=(dataclasses.replace(topology.devices[0], width=0.15),
+                                                    topology.devices[1]))
+    frame = generate.frame_for(narrow, template, rules)
+    assert stranded_stacks(frame, narrow) == ["p strip at 0.15 um has no contact row"]
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_contact_stacks_reach_tracks(cell, kit):
+    template, rules = kit
+    topology = cells.cell(cell)
+    assert stranded_stacks(generate.frame_for(topology, template, rules), topology) == []
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=STRANDED)
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_loosened_contact_stacks_reach_tracks(cell, loosened_rules):
+    assert loosened_rules["Cnt_c"] == 0.05
+    topology = cells.cell(cell)
+    frame = generate.frame_for(topology, read_template(rules=loosened_rules), loosened_rules)
+    assert stranded_stacks(frame, topology) == []
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="route._stack_track takes min() of the tracks a stranded stack meets, an empty "
+                          "list under loosened Cnt_c, so route raises ValueError instead of RouteError")
+def test_loosened_route_fails_cleanly(loosened_rules):
+    topology = cells.cell(PATCHED_CELL)
+    kit = (read_template(rules=loosened_rules), loosened_rules)
+    grid = grid_for(topology, first_placement(topology, kit), kit)
+    with pytest.raises(route.RouteError) as caught:
+        route.route(grid)
+    assert caught.value.status == "unsat" and caught.value.core
+
+
+def activ(path, template):
+    layout = db.Layout()
+    layout.read(str(path))
+    return region(layout, layout.top_cells()[0], template.layers["Activ"]).merged()
+
+
+def test_loosened_rule_values(loosened_rules):
+    assert load_rules(ROOT / "rules" / "sg13g2.toml")["Cnt_c"] == 0.07
+    assert loosened_rules["Cnt_c"] == 0.05
+    assert {k: v for k, v in loosened_rules.items() if k != "Cnt_c"} == \
+        {k: v for k, v in load_rules(ROOT / "rules" / "sg13g2.toml").items() if k != "Cnt_c"}
+
+
+@pytest.mark.xfail(strict=True, raises=PatchedBuildFailed, reason=STRANDED)
+def test_loosened_rule_moves_layout(builds, kit):
+    template = kit[0]
+    original = built_file("gds", PATCHED_CELL, "gds")
+    unpatched = output(builds, "first", PATCHED_CELL, "gds", "gds")
+    assert unpatched.read_bytes() == original.read_bytes()
+    if ("patched", PATCHED_CELL) in builds.failures:
+        raise PatchedBuildFailed(builds.failures["patched", PATCHED_CELL])
+    patched = output(builds, "patched", PATCHED_CELL, "gds", "gds")
+    assert patched.read_bytes() != original.read_bytes()
+
+    # the diffusion shrinks around its contacts
+    before, after = activ(original, template), activ(patched, template)
+    assert not (before ^ after).is_empty()
+    assert after.area() < before.area()

@@ -56,7 +56,7 @@ The findings R1 to R12 of the design review of the architecture are listed below
      - On the 0.42 um track grid Metal1 wires are 0.26 um apart, so loosening M1_b anywhere up to 0.26 um leaves the GDS unchanged and the rule fault is missed.
      - high
      - The planted rule fault loosens Cnt_c from 0.07 to 0.05 um, which sets a drawn size.
-     - tests/test_rules.py, tests/test_place_route.py::test_cnt_c_patch_changes_gds, and signoff's fault entry that must fail drc
+     - tests/test_rules.py, tests/test_route.py::test_loosened_rule_moves_layout (on vimux_einv_1, while vimux_mux2i_1 is pending), and signoff's fault entry that must fail drc
    * - R10
      - Verilog delays rounded from a rebuilt Liberty can move by 1 ps between machines while the Liberty stays within tolerance, so the rebuilt check of verilog/ fails at random.
      - high
@@ -70,5 +70,31 @@ The findings R1 to R12 of the design review of the architecture are listed below
    * - R12
      - The narrowest order of vimux_mux2i_1 (one diffusion break, 7 sites) was not routed, so a placer that fixes the narrowest order first fails the cell.
      - high
-     - Placement and routing iterate. An unsat core from z3 becomes a cut in the CP-SAT model, up to a fixed number of tries, and the report lists every placement tried.
-     - tests/test_place_route.py::test_mux2i_tries
+     - Placement and routing iterate. A placement that z3 proves unroutable is cut from the CP-SAT model with its mirror image, up to a fixed number of tries, and the report lists every placement tried with the groups of its unsat core.
+     - tests/test_route.py::test_tries (vimux_einv_1 is routed on a later try than its first; vimux_mux2i_1 is held by library:vimux_mux2i_1)
+
+Second review
+-------------
+
+A second reading of the plan raised three cases in parts that are not built yet. Each rule below is to be kept by the part that it names, and each case stands in signoff/pending until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - finding
+     - rule for the part
+     - pending row
+   * - 1
+     - A select edge of a transmission-gate mux briefly connects both data nets to the internal node, so data nets driven by real cells are disturbed and the select arc is slower than with the ideal sources of characterisation.
+     - Select arcs are characterised with the held data pins driven by extracted sg13g2_inv_1 cells at a stated fan-out, and a bench limits the disturbance on those nets. A cell that fails gets inverters before its transmission gates.
+     - library:bench:select_disturb
+   * - 2
+     - Charge for the internal node of a transmission-gate mux, the overlap current and part of the leakage enter through a held data pin rather than through VDD, so energy and leakage from the VDD current alone understate power against kit cells.
+     - Energy and leakage are the power entering through VDD and every held input pin, for vimux and kit cells alike, and a mux select arc is the point compared with a hand calculation.
+     - library:characterise:held_pin_power
+   * - 3
+     - The study times kit cells by the kit's own Liberty and vimux cells by vimux's extraction and benches, so a difference of method can read as a gain or a loss.
+     - The kit cells that the study's netlists use are characterised by vimux's extraction and benches, and that Liberty serves synthesis and timing in both runs.
+     - study:kit_liberty_own_benches

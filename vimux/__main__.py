@@ -52,7 +52,7 @@ def do_template(args):
 def do_place(args):
     rules, template = _setting()
     topology = _topology(args.cell)
-    result = generate.generate(topology, template, rules)
+    result = generate.generate(topology, template, rules, first=_previous(topology))
     routing = result.routing
     name = topology.name
     data = {"cell": name,
@@ -68,6 +68,27 @@ def do_place(args):
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(result.report())
     print(result.report(), end="")
+
+
+def _previous(topology):
+    """the last accepted placement, tried first while its columns still fit the topology"""
+    path = BUILD / "place" / f"{topology.name}.json"
+    if not path.is_file():
+        return None
+    try:
+        placement = _placement(json.loads(path.read_text()))
+    except (json.JSONDecodeError, KeyError, TypeError):
+        return None
+    columns = place.pair_columns(topology)
+    slots = [s for s in placement.slots if s is not None]
+    if sorted(s.column for s in slots) != list(range(len(columns))):
+        return None
+    for left, right in zip(placement.slots, placement.slots[1:]):
+        if left is not None and right is not None and place.clash(columns[left.column], columns[right.column],
+                                                                   left, right):
+            return None
+    print(f"{topology.name}: trying the last placement first", flush=True)
+    return placement
 
 
 def do_route(args):

@@ -2,7 +2,7 @@ import time
 from dataclasses import dataclass, field
 
 from . import frame as frames
-from .place import Placer, PlaceError
+from .place import Placement, Placer, PlaceError
 from .route import RouteError, build_grid, route
 
 MAX_TRIES = 30
@@ -47,7 +47,7 @@ def frame_for(topology, template, rules):
     return frames.build(template, rules, max(widths["n"] or [0.74]), max(widths["p"] or [1.12]))
 
 
-def generate(topology, template, rules, max_tries=None, max_sites=None, **route_options):
+def generate(topology, template, rules, max_tries=None, max_sites=None, first=None, **route_options):
     max_tries = MAX_TRIES if max_tries is None else max_tries
     frame = frame_for(topology, template, rules)
     placer = Placer(topology, frame, max_sites)
@@ -55,7 +55,10 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, **route_
     for _ in range(max_tries):
         started = time.perf_counter()
         try:
-            placement = placer.solve()
+            if first is not None:
+                placement, first = Placement(first.slots, frame.sites(len(first.slots))), None
+            else:
+                placement = placer.solve()
         except PlaceError as error:
             if result.attempts:
                 raise PlaceError(f"{error} after {len(result.attempts)} unroutable placements:\n"

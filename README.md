@@ -19,7 +19,7 @@ Both commands are run from the repository root.
 
 | tool | used for |
 | --- | --- |
-| python3 (3.11 or later) | vimux itself, in .venv |
+| python3 (3.11 or later) | vimux itself, in a virtual environment outside the clone |
 | make | the build steps |
 | klayout | GDS reading and writing |
 | magic, netgen | extraction and LVS, called by signoff |
@@ -27,7 +27,7 @@ Both commands are run from the repository root.
 | rsync | refreshes signoff/vimux.limits.toml from the shared lock, outside CI |
 | signoff | sign-off of the library, whose last line is the verdict |
 
-The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI: ortools, z3-solver, klayout and pytest. `bash .ci/run` installs them into .venv with `pip install -e .` and then runs `make check`.
+The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI: ortools, z3-solver, klayout and pytest. `bash .ci/run` installs them into a virtual environment under HOME (or /tmp where HOME cannot be written), puts it first on PATH and then runs `make check`. The environment is kept out of the clone because signoff copies the whole project for each planted fault. The Makefile runs `python3 -m vimux` with PYTHONPATH set to the clone, so a patched copy runs its own sources.
 
 ## Data flow
 
@@ -36,7 +36,7 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | target | tool | writes | state |
 | --- | --- | --- | --- |
 | template | klayout.db | template numbers, compared with the kit's GDS and LEF by a test | now |
-| rules | scripts/rules_from_kit.py | rules/sg13g2.toml from the kit deck's values | now |
+| rules | scripts/rules_from_kit.py | a fresh table under build/rules/, which must equal the committed rules/sg13g2.toml | now |
 | place | CP-SAT | device order and orientation | now |
 | route | z3 | poly, contact and Metal1 shapes, or a failure naming the constraints of its unsat core | now |
 | draw (layout) | klayout.db | build/gds/CELL.gds | now |
@@ -48,7 +48,13 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | block | OpenROAD-flow-scripts | build/block/6_final.odb and 6_final.gds | later |
 | study | Yosys, OpenSTA, OpenROAD | doc/synthesis.rst | later |
 
-Placement and routing iterate. When z3 proves a placement unroutable, its core becomes a cut in the CP-SAT model and the next placement is tried, up to a fixed number of tries.
+Placement and routing iterate. When z3 proves a placement unroutable, that placement and its mirror image are cut from the CP-SAT model and the next placement is tried, up to 30 tries, looking at wider placements after 10 failures at one width. build/reports/CELL.place.txt lists every placement tried with the names of the constraint groups in its unsat core. Where build/place/CELL.json is left from an earlier build and its columns still fit the topology, that placement is tried first, so a change that keeps the device structure (a planted fault, a new rule value) is routed again without a new search. A clean build starts from CP-SAT and gives the same cell every time.
+
+## Layout template
+
+The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_stdcell by `vimux.kit`. Inside it, vimux places the NMOS strip on the substrate side from y = 0.48 um and the PMOS strip down from y = 3.30 um, the distances that pSD.j and pSD.i set from the tie implants. Between the strips there is a lower poly lane, the poly contact row at y = 1.75 um and an upper lane, and Metal1 runs on tracks at y = 0.84, 1.26, 1.75, 2.10, 2.52 and 2.94 um, which are the via rows of the block router where they fall. Contact columns step by 0.51 um. Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um); the template asks for two, and that row stays in signoff/pending.
+
+The router chooses, for every net, one trunk along a Metal1 track or a poly lane and one branch from each device terminal or gate to it, with jogs of up to two columns. Every shape is checked against every other by the spacing rules of rules/sg13g2.toml, and shapes of one net that come closer than the rule must be joined by a shape that fills the gap. Metal1 pieces under M1_d and joins narrower than M1_a or Gat_a are found after each solution and cut, and the solve is repeated.
 
 ## Cells
 
@@ -58,7 +64,7 @@ The central cells must pass every check and route in the block before the rest a
 
 | cell | function | drive | nearest kit cell | drawn now |
 | --- | --- | --- | --- | --- |
-| vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | yes |
+| vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | no, no routable placement found yet |
 | vimux_mux2_4 | X = S ? A1 : A0 | 4 | sg13g2_mux2_2 | no |
 | vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |

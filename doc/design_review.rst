@@ -78,6 +78,8 @@ Second review
 
 A second reading of the plan raised three cases in parts that are not built yet. Each rule below is to be kept by the part that it names, and each case stands in signoff/pending until that part exists.
 
+Case 1 was simulated at the typical corner on the schematic of vimux_mux2i_1, since the cell has no layout yet (benches/review/select_disturb.sp, four muxes of a shift-by-1 stage with data 0101, 5 fF on each output, S from sg13g2_inv_1 with a 0.1 ns input ramp). With each data net driven by sg13g2_inv_1, the data nets leave their rails by up to 177 mV, and the S-to-Y delay of one mux is 149.6 ps (Y falling) and 127.7 ps (Y rising), against 127.7 ps and 115.8 ps with ideal sources on the data pins. The case holds. Cases 2 and 3 were not simulated, because the characteriser and the study that they concern are not written.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 30 30

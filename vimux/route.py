@@ -14,7 +14,6 @@ SHRINK_STEPS = 4
 OFFSET_STEPS = 4
 PIN_LANDINGS = 1
 AREA_ROUNDS = 20
-MAX_ROUNDS = 200
 
 
 class RouteError(Exception):
@@ -567,7 +566,7 @@ def _links(grid, paths, own):
     return gates, links
 
 
-def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), force=None, reach=3):
+def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, reach=3):
     started = time.perf_counter()
     nets, neighbours = _candidates(grid)
     elements = grid.elements
@@ -752,10 +751,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, relax=(), fo
         reached = [z3.Or(found) for _, found in sorted(points.items())]
         track(f"pins:{port}", z3.PbGe([(v, 1) for v in reached], PIN_LANDINGS) if reached else z3.BoolVal(False))
 
-    for name, net in (force or {}).items():
-        i = paths.index[name]
-        track(f"force:{name}", on[i, net] if (i, net) in on else z3.BoolVal(False))
-    names = sorted(n for n in groups if not relax or not n.startswith(tuple(relax)))
+    names = sorted(groups)
     assumptions = [groups[n] for n in names]
     stats = {"elements": len(elements), "touch": len(grid.touch), "close": len(grid.close),
              "options": count, "solves": 1}
@@ -859,12 +855,3 @@ def _small_pieces(elements, chosen, least):
                             for box in elements[i].shapes["M1"])}
             found.append((net, piece))
     return found
-
-
-def _edge_ends(element, grid):
-    kind, k, t = element.name.split("_")[0], int(element.name.split("_")[1]), int(element.name.split("_")[2])
-    if kind == "m1h":
-        return (f"m1_{k}_{t}", f"m1_{k + 1}_{t}")
-    tracks = grid.frame.tracks
-    following = tracks[tracks.index(t) + 1]
-    return (f"m1_{k}_{t}", f"m1_{k}_{following}")

@@ -13,14 +13,10 @@ from vimux.topology import Topology, TopologyError, load
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-UNLOADABLE = {}
-MISMEASURED = {}
-
-
-def case_params(known):
+def case_params():
     paths = sorted(CASES.glob("*.toml"))
     assert paths, f"no topologies in {CASES}"
-    return [pytest.param(path, id=path.stem, marks=known.get(path.stem, ())) for path in paths]
+    return [pytest.param(path, id=path.stem) for path in paths]
 
 
 @pytest.fixture(scope="module")
@@ -90,7 +86,7 @@ def reversed_topology(topology):
 # solver against enumeration
 
 
-@pytest.mark.parametrize("path", case_params(UNLOADABLE | MISMEASURED))
+@pytest.mark.parametrize("path", case_params())
 def test_case_matches_brute_force(path, kit):
     topology = load(path)
     assert len(topology.devices) <= 6, f"{path.name}: brute force is run on six devices or fewer"
@@ -148,22 +144,10 @@ def test_six_singles_count(kit, monkeypatch):
         calls.append((tuple(order), tuple(tuple(f) for f in flips)))
         return slots_for(columns, order, flips)
 
+    # every case is visited once, and no two alike
     monkeypatch.setattr(place, "slots_for", counted)
     brute_force(topology, frame_of(topology, kit))
-    assert len(calls) == 46080
-
-
-def test_six_singles_cases_differ(kit, monkeypatch):
-    topology = case("six_singles")
-    calls = set()
-
-    def counted(columns, order, flips):
-        calls.add((tuple(order), tuple(tuple(f) for f in flips)))
-        return slots_for(columns, order, flips)
-
-    monkeypatch.setattr(place, "slots_for", counted)
-    brute_force(topology, frame_of(topology, kit))
-    assert len(calls) == 46080
+    assert len(calls) == len(set(calls)) == 46080
 
 
 # least width
@@ -236,7 +220,7 @@ def test_einv_narrowest_come_first(kit):
 # placements are legal
 
 
-@pytest.mark.parametrize("path", case_params(UNLOADABLE))
+@pytest.mark.parametrize("path", case_params())
 def test_first_placement_legal(path, kit):
     topology = load(path)
     frame = frame_of(topology, kit)

@@ -31,7 +31,7 @@ The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packa
 
 ## Data flow
 
-Each step is a make target and reads only the outputs of the steps above it, so a change to one input is seen by every later step.
+Each step is a make target and reads only the outputs of the steps above it, so a change to one input is seen by every later step. The one exception is the warm start of place, described below the table.
 
 | target | tool | writes | state |
 | --- | --- | --- | --- |

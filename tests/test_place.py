@@ -366,3 +366,25 @@ def test_describe_tells_flips_apart():
     p_flipped = Placement((Slot(0, True, False),), 3).describe(columns)
     n_flipped = Placement((Slot(0, False, True),), 3).describe(columns)
     assert p_flipped != n_flipped
+
+
+# a placement kept from an earlier build
+
+
+def test_fits(kit):
+    topology = case("nand2")
+    columns = pair_columns(topology)
+    placement = Placer(topology, frame_of(topology, kit)).solve()
+    assert placement.breaks == 0 and len(placement.slots) == 2
+    assert place.fits(placement, columns)
+
+    # the first PMOS turned round faces the second with its other net
+    left, right = placement.slots
+    turned = Placement((Slot(left.column, not left.p_flip, left.n_flip), right), placement.sites)
+    assert clash(columns[left.column], columns[right.column], turned.slots[0], right)
+    assert not place.fits(turned, columns)
+
+    # a column missing, or placed twice
+    assert not place.fits(Placement((left,), placement.sites), columns)
+    assert not place.fits(Placement((left, right, None, left), placement.sites), columns)
+    assert not place.fits(Placement((), 0), columns)

@@ -77,16 +77,12 @@ def _previous(topology):
         return None
     try:
         placement = _placement(json.loads(path.read_text()))
-    except (json.JSONDecodeError, KeyError, TypeError):
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        print(f"{topology.name}: {path} is not read ({error}), so the search starts afresh", flush=True)
         return None
-    columns = place.pair_columns(topology)
-    slots = [s for s in placement.slots if s is not None]
-    if sorted(s.column for s in slots) != list(range(len(columns))):
+    if not place.fits(placement, place.pair_columns(topology)):
+        print(f"{topology.name}: the last placement no longer fits, so the search starts afresh", flush=True)
         return None
-    for left, right in zip(placement.slots, placement.slots[1:]):
-        if left is not None and right is not None and place.clash(columns[left.column], columns[right.column],
-                                                                   left, right):
-            return None
     print(f"{topology.name}: trying the last placement first", flush=True)
     return placement
 
@@ -112,7 +108,7 @@ def do_draw(args):
     data = json.loads((BUILD / "route" / f"{name}.json").read_text())
     index = {e.name: i for i, e in enumerate(grid.elements)}
     try:
-        nets = {index[name]: net for name, net in data["shapes"].items()}
+        nets = {index[shape]: net for shape, net in data["shapes"].items()}
     except KeyError as error:
         raise route.RouteError(f"{name}: routed shape {error} is not in the grid", ("grid",))
     routing = route.Routing(grid, data["offset"], nets, {})

@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from . import lef
 from .frame import nm
 
 
@@ -9,15 +10,10 @@ class PinError(Exception):
 
 def landings(gds_path, cell, template, rules):
     """port name -> the grid points of the block router where a Via1 landing lies inside the pin's Metal1"""
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise PinError(f"{gds_path}: {error}")
-    top = layout.cell(cell)
-    if top is None:
-        raise PinError(f"{gds_path}: no cell {cell}")
-    scale = round(layout.dbu * 1000, 6)
+        layout, top, scale = lef.load(gds_path, cell)
+    except lef.LefError as error:
+        raise PinError(str(error))
     if scale != 1:
         raise PinError(f"{gds_path}: database unit {layout.dbu} um is not 1 nm")
     metal = db.Region(top.begin_shapes_rec(layout.layer(*template.layers["Metal1"]))).merged()

@@ -101,6 +101,16 @@ def pair_columns(topology):
     return tuple(columns)
 
 
+def fits(placement, columns):
+    """every column placed once, and shared contacts between neighbours on one net"""
+    slots = [s for s in placement.slots if s is not None]
+    if sorted(s.column for s in slots) != list(range(len(columns))):
+        return False
+    return not any(left is not None and right is not None
+                   and clash(columns[left.column], columns[right.column], left, right)
+                   for left, right in zip(placement.slots, placement.slots[1:]))
+
+
 def ends(device, flip):
     # (left net, right net) of a device in its strip
     return (device.drain, device.source) if flip else (device.source, device.drain)

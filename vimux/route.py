@@ -464,14 +464,7 @@ def _branches(grid, paths, net, piece, track):
     frame = grid.frame
     out = []
     if kind == "stack":
-        element = grid.elements[fixed[0]]
-        top = max(b[3] for b in element.shapes["M1"])
-        bottom = min(b[1] for b in element.shapes["M1"])
-        half = nm(frame.rules["M1_a"]) // 2
-        covered = [t for t in frame.tracks if bottom - half <= t <= top + half]
-        nearest = min(covered, key=lambda c: abs(c - track)) if covered else None
-        if nearest is None:
-            return out
+        nearest = _stack_track(grid, piece, track)
         out.append((k, paths.vertical(k, nearest, track)))
         out += _jogs(grid, paths, k, nearest, track)
         return out
@@ -545,6 +538,7 @@ def _poly_branches(grid, paths, piece, lane):
 
 
 def _stack_track(grid, piece, toward):
+    """the track met by a diffusion strap that lies nearest to a given height"""
     element = grid.elements[piece[3][0]]
     top = max(b[3] for b in element.shapes["M1"])
     bottom = min(b[1] for b in element.shapes["M1"])
@@ -754,12 +748,12 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, reach=3):
     names = sorted(groups)
     assumptions = [groups[n] for n in names]
     stats = {"elements": len(elements), "touch": len(grid.touch), "close": len(grid.close),
-             "options": count, "solves": 1}
+             "options": count, "solves": 0}
     least = int(round(grid.frame.rules["M1_d"] * 1e6))
     widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
 
     def check():
-        # metal1 pieces under the area rule are cut lazily: such a piece must grow by one more shape
+        # metal1 pieces under the area rule, and joins under the width rules, are cut lazily
         for _ in range(AREA_ROUNDS):
             status = solver.check(*assumptions)
             stats["solves"] += 1
@@ -785,7 +779,6 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, reach=3):
                     assumptions.append(groups[f"area:{net}"])
         return z3.unknown, None
 
-    stats["solves"] = 0
     status, best = check()
     if status == z3.unsat:
         core = sorted(str(c).removeprefix("track:") for c in solver.unsat_core())
@@ -794,7 +787,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, reach=3):
                          core, "unsat")
     if status != z3.sat:
         raise RouteError(f"{grid.topology.name}: routing undecided within the resource limit "
-                         f"or {AREA_ROUNDS} rounds of area cuts ({solver.reason_unknown()})", (), "unknown")
+                         f"or {AREA_ROUNDS} rounds of area and width cuts ({solver.reason_unknown()})", (), "unknown")
 
     # fewer shapes, by a bounded number of tightening steps
     free = [used[i] for i, e in enumerate(elements) if not e.net]
@@ -818,17 +811,21 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, reach=3):
     return Routing(grid, grid.offsets[picked.pop()], chosen, stats)
 
 
+def _merged(elements, members, layer):
+    region = db.Region()
+    for i in members:
+        for box in elements[i].shapes[layer]:
+            region.insert(db.Box(*box))
+    return region.merged()
+
+
 def _thin_joins(elements, chosen, widths):
     """(net, layer, element indices) around each place where a net's merged shapes are under the width rule"""
     found = []
     for net in sorted(set(chosen.values())):
         for layer, width in sorted(widths.items()):
             members = [i for i, n in chosen.items() if n == net and layer in elements[i].shapes]
-            region = db.Region()
-            for i in members:
-                for box in elements[i].shapes[layer]:
-                    region.insert(db.Box(*box))
-            for pair in region.merged().width_check(width).each():
+            for pair in _merged(elements, members, layer).width_check(width).each():
                 spot = pair.bbox().enlarged(1, 1)
                 group = sorted(i for i in members if not elements[i].net
                                and any(db.Box(*box).overlaps(spot) or db.Box(*box).touches(spot)
@@ -843,11 +840,7 @@ def _small_pieces(elements, chosen, least):
     found = []
     for net in sorted(set(chosen.values())):
         members = [i for i, n in chosen.items() if n == net and "M1" in elements[i].shapes]
-        region = db.Region()
-        for i in members:
-            for box in elements[i].shapes["M1"]:
-                region.insert(db.Box(*box))
-        for polygon in region.merged().each():
+        for polygon in _merged(elements, members, "M1").each():
             if polygon.area() >= least:
                 continue
             piece = {i for i in members

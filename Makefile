@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all template rules place route draw layout abstract lef views extract test signoff check clean
+.PHONY: all template rules place route draw layout abstract lef views placements extract test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout abstract
@@ -37,7 +37,7 @@ draw layout: $(GDS)
 abstract lef: $(LEF)
 extract: $(EXTRACTED)
 
-build/place/%.json: $(SOURCES)
+build/place/%.json: $(SOURCES) $(wildcard cells/*.place.json)
 	$(TIME) $(VIMUX) place $*
 
 build/route/%.json: build/place/%.json
@@ -55,6 +55,10 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 # copy the built abstracts into the committed views
 views: $(LEF)
 	cp $(LEF) lef/
+
+# keep the routed placements beside the schematics, so that a clean build starts from them
+placements: $(PLACED)
+	for cell in $(CELLS); do $(VIMUX) keep $$cell; done
 
 test:
 	$(TIME) $(PYTHON) -m pytest -q tests

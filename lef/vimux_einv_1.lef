@@ -14,13 +14,9 @@ MACRO vimux_einv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 1.18 0.505 1.34 ;
-        RECT 0.09 1.34 0.25 2.02 ;
-        RECT 0.09 2.02 0.505 2.18 ;
-        RECT 0.345 0.5 0.505 1.18 ;
-        RECT 0.345 2.18 0.505 2.795 ;
-        RECT 0.345 2.795 0.585 2.96 ;
-        RECT 0.375 2.96 0.585 3.085 ;
+        RECT 0.18 0.5 0.34 3.28 ;
+        RECT 0.34 1.155 0.625 1.365 ;
+        RECT 0.34 2.86 0.595 3.02 ;
     END
   END Z
   PIN A
@@ -28,9 +24,8 @@ MACRO vimux_einv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.55 1.67 1.105 1.785 ;
-        RECT 0.55 1.785 1.015 1.83 ;
-        RECT 0.815 1.575 1.105 1.67 ;
+        RECT 0.815 1.155 1.105 1.365 ;
+        RECT 0.945 1.365 1.105 1.57 ;
     END
   END A
   PIN EN
@@ -38,9 +33,9 @@ MACRO vimux_einv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.08 1.67 2.505 1.825 ;
-        RECT 2.08 1.825 2.34 1.83 ;
-        RECT 2.295 1.535 2.505 1.67 ;
+        RECT 1.295 1.155 1.585 1.36 ;
+        RECT 1.295 1.36 1.665 1.365 ;
+        RECT 1.405 1.365 1.665 1.52 ;
     END
   END EN
   PIN VDD
@@ -50,8 +45,8 @@ MACRO vimux_einv_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.88 4 ;
-        RECT 1.365 2.36 1.525 3.56 ;
-        RECT 2.385 2.36 2.545 3.56 ;
+        RECT 1.2 3.02 1.36 3.56 ;
+        RECT 2.22 3.02 2.38 3.56 ;
     END
   END VDD
   PIN VSS
@@ -61,20 +56,19 @@ MACRO vimux_einv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 2.88 0.22 ;
-        RECT 1.875 0.22 2.035 0.84 ;
+        RECT 1.71 0.22 1.87 0.76 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.855 0.5 1.015 0.76 ;
-        RECT 0.855 0.76 1.525 0.92 ;
-        RECT 1.315 1.67 1.62 1.83 ;
-        RECT 1.365 0.5 1.525 0.76 ;
-        RECT 1.62 1.18 1.78 2.18 ;
-        RECT 1.78 1.18 2.385 1.34 ;
-        RECT 1.78 2.02 1.875 2.18 ;
-        RECT 1.875 2.02 2.035 2.96 ;
-        RECT 2.385 0.5 2.545 1.34 ;
+        RECT 0.69 0.44 1.36 0.6 ;
+        RECT 0.69 0.6 0.85 0.76 ;
+        RECT 0.895 1.88 1.155 1.96 ;
+        RECT 0.895 1.96 2.38 2.04 ;
+        RECT 0.945 2.04 2.38 2.12 ;
+        RECT 1.2 0.6 1.36 0.76 ;
+        RECT 1.71 2.12 1.87 2.6 ;
+        RECT 2.22 0.84 2.38 1.96 ;
   END
 END vimux_einv_1
 

@@ -34,7 +34,7 @@ PLAN = Template(
         "prBoundary": (189, 4),
     },
     kit_margins={"Activ": 0.11, "GatPoly": 0.105, "Metal1": 0.105},
-    margins={"Activ": 0.105, "GatPoly": 0.09, "Metal1": 0.09},
+    margins={"Activ": 0.11, "GatPoly": 0.09, "Metal1": 0.09},
     tightest={
         "Activ": ["sg13g2_nand2b_2", "sg13g2_o21ai_1", "sg13g2_xor2_1"],
         "GatPoly": ["sg13g2_and2_1", "sg13g2_and2_2"],
@@ -102,7 +102,7 @@ def test_caller_cannot_change_cache(template):
     first.margins["Activ"] = 1.0
     first.tightest["Activ"].append("sg13g2_inv_1")
     second = read_template()
-    assert second.margins["Activ"] == 0.105
+    assert second.margins["Activ"] == 0.11
     assert "sg13g2_inv_1" not in second.tightest["Activ"]
 
 
@@ -130,13 +130,13 @@ def test_caller_cannot_change_cache(template):
         {"site_width": 0.485},
         {"site": "CoreSiteX"},
         {"kit": "nokit"},
-        {"margins": {"Activ": 0.10, "GatPoly": 0.09, "Metal1": 0.09}},
-        {"margins": {"Activ": 0.105, "GatPoly": 0.085, "Metal1": 0.09}},
-        {"margins": {"Activ": 0.105, "GatPoly": 0.09, "Metal1": 0.085}},
+        {"margins": {"Activ": 0.105, "GatPoly": 0.09, "Metal1": 0.09}},
+        {"margins": {"Activ": 0.11, "GatPoly": 0.085, "Metal1": 0.09}},
+        {"margins": {"Activ": 0.11, "GatPoly": 0.09, "Metal1": 0.085}},
         {"kit_margins": {"Activ": 0.105, "GatPoly": 0.105, "Metal1": 0.105}},
         {"layers": {**PLAN.layers, "prBoundary": (189, 0)}},
         {"tightest": {**PLAN.tightest, "Metal1": ["sg13g2_and2_1"]}},
-        {"margins": {"Activ": 0.105, "GatPoly": 0.09}},
+        {"margins": {"Activ": 0.11, "GatPoly": 0.09}},
     ],
 )
 def test_five_nanometres_off_fails(template, change):
@@ -159,13 +159,32 @@ def test_every_differing_field_is_listed(template):
 # R1 margins
 
 
+def implant_floor(layer, template, rules):
+    return rules["pSD_c"] - template.psd_overhang if layer == "Activ" else 0.0
+
+
 @pytest.mark.parametrize("layer", MARGIN_RULES)
 def test_margin_abuts_kit_and_itself(template, rules, layer):
     rule, margin, kit_margin = rules[MARGIN_RULES[layer]], template.margins[layer], template.kit_margins[layer]
+    floor = implant_floor(layer, template, rules)
     assert margin + kit_margin >= rule - 1e-9
     assert 2 * margin >= rule - 1e-9
+    assert margin >= floor - 1e-9
     less = margin - 0.005
-    assert less + kit_margin < rule - 1e-9 or 2 * less < rule - 1e-9
+    assert less + kit_margin < rule - 1e-9 or 2 * less < rule - 1e-9 or less < floor - 1e-9
+
+
+def test_activ_margin_keeps_pmos_in_psd(template, rules):
+    # a pmos strip at the edge has pSD psd_overhang past the cell edge, and pSD.c asks 0.18 um (R14)
+    assert template.margins["Activ"] == 0.11
+    assert round(template.margins["Activ"] + template.psd_overhang, 6) >= rules["pSD_c"]
+    assert round(0.105 + template.psd_overhang, 6) < rules["pSD_c"]
+
+
+def test_margin_implant_floor_wins():
+    assert template_margin(0.21, 0.11, floor=0.11) == 0.11
+    assert template_margin(0.21, 0.11, floor=0.104) == 0.105
+    assert template_margin(0.21, 0.11, floor=0.1051) == 0.11
 
 
 def test_margin_first_term_wins():

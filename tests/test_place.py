@@ -7,7 +7,8 @@ import pytest
 from vimux import cells, place
 from vimux.generate import frame_for
 from vimux.kit import read_template
-from vimux.place import Placement, Placer, PlaceError, Slot, brute_force, clash, pair_columns, slots_for
+from vimux.place import (Break, Placement, Placer, PlaceError, Slot, brute_force, clash, driven_runs,
+                         pair_columns, pairings, slots_for)
 from vimux.rules import load_rules
 from vimux.topology import Topology, TopologyError, load
 
@@ -34,48 +35,56 @@ def case(stem):
     return load(CASES / f"{stem}.toml")
 
 
-def arrangements(columns):
-    choices = [list(itertools.product(*[(False, True) if d else (False,) for d in (c.p, c.n)]))
-               for c in columns]
-    for order in itertools.permutations(range(len(columns))):
-        for flips in itertools.product(*[choices[c] for c in order]):
-            yield order, flips
+def arrangements(topology, columns):
+    for choice in pairings(topology, columns):
+        choices = {c: list(itertools.product(*[(False, True) if d else (False,) for d in (columns[c].p, columns[c].n)]))
+                   for c in choice}
+        for order in itertools.permutations(choice):
+            for flips in itertools.product(*[choices[c] for c in order]):
+                yield order, flips
 
 
-def narrowest(columns, frame):
+def halves(slots):
+    return sum(s.size if isinstance(s, Break) else 2 for s in slots)
+
+
+def narrowest(topology, columns, frame):
     placements = {}
-    for order, flips in arrangements(columns):
-        slots = slots_for(columns, order, flips)
-        placements[slots] = frame.sites(len(slots))
+    runs = driven_runs(topology, columns)
+    for order, flips in arrangements(topology, columns):
+        slots = slots_for(columns, order, flips, runs)
+        placements[slots] = frame.sites(halves(slots))
     least = min(placements.values())
-    # with one site or more per slot, a placement of least width has no break beyond those forced
-    assert all(frame.sites(k + 1) > frame.sites(k) for k in range(1, 2 * len(columns)))
     return {Placement(slots, sites) for slots, sites in placements.items() if sites == least}
+
+
+def shape(placement):
+    """a placement with its breaks told apart only by where they are, since the placer spends
+    spare width of a site on wider breaks"""
+    return tuple("|" if isinstance(s, Break) else s for s in placement.slots), placement.sites
 
 
 def check_placement(placement, columns, frame):
     slots = placement.slots
-    assert slots and slots[0] is not None and slots[-1] is not None, f"break at an end: {slots}"
-    assert all(a is not None or b is not None for a, b in zip(slots, slots[1:])), f"two breaks in a row: {slots}"
-    assert sorted(s.column for s in slots if s is not None) == list(range(len(columns)))
-    for left, right in zip(slots, slots[1:]):
-        if left is not None and right is not None:
-            assert not clash(columns[left.column], columns[right.column], left, right), \
-                f"facing nets differ: {placement.describe(columns)}"
+    assert slots and isinstance(slots[0], Slot) and isinstance(slots[-1], Slot), f"break at an end: {slots}"
+    assert place.fits(placement, columns), f"placement does not fit: {placement.describe(columns)}"
     for slot in slots:
-        if slot is not None:
+        if isinstance(slot, Slot):
             assert not (slot.p_flip and columns[slot.column].p is None)
             assert not (slot.n_flip and columns[slot.column].n is None)
-    assert placement.sites == frame.sites(len(slots))
+    assert placement.sites == frame.sites(placement.half_pitches)
 
 
-def forced_breaks_only(placement, columns):
+def forced_breaks_only(placement, columns, topology):
     slots = placement.slots
+    runs = driven_runs(topology, columns)
     for index, slot in enumerate(slots):
-        if slot is None:
+        if isinstance(slot, Break) and slot.size == 2:
             left, right = slots[index - 1], slots[index + 1]
             assert clash(columns[left.column], columns[right.column], left, right), \
                 f"break between columns that could share: {placement.describe(columns)}"
+        if isinstance(slot, Break) and slot.size > 2:
+            assert runs, f"wide break without a driven run: {placement.describe(columns)}"
 
 
 def reversed_topology(topology):
@@ -112,7 +121,7 @@ def test_einv_least_width(kit):
 def test_brute_force_flips_lone_nmos(kit):
     topology = case("pulldown_stack")
     frame = frame_of(topology, kit)
-    least = min(placement.sites for placement in narrowest(pair_columns(topology), frame))
+    least = min(placement.sites for placement in narrowest(topology, pair_columns(topology), frame))
     assert least == 5
     assert brute_force(topology, frame) == least
 
@@ -136,18 +145,84 @@ def test_six_singles_count(kit, monkeypatch):
     topology = case("six_singles")
     columns = pair_columns(topology)
     assert len(columns) == 6 and all(len(c.devices) == 1 for c in columns)
-    assert sum(1 for _ in arrangements(columns)) == 46080 == math.factorial(6) * 2 ** 6
+    assert sum(1 for _ in arrangements(topology, columns)) == 46080 == math.factorial(6) * 2 ** 6
 
     calls = []
 
-    def counted(columns, order, flips):
+    def counted(columns, order, flips, runs=()):
         calls.append((tuple(order), tuple(tuple(f) for f in flips)))
-        return slots_for(columns, order, flips)
+        return slots_for(columns, order, flips, runs)
 
     # every case is visited once, and no two alike
     monkeypatch.setattr(place, "slots_for", counted)
     brute_force(topology, frame_of(topology, kit))
     assert len(calls) == len(set(calls)) == 46080
+
+
+# both pairings of a select pair, and the wide break of a driven run
+
+
+def test_pair_columns_offers_both_pairings():
+    topology = case("tg_pair")
+    columns = pair_columns(topology)
+    labels = [c.label for c in columns]
+    assert labels[:4] == ["MP_T0+MN_T0", "MP_T1+MN_T1", "MP_T0+MN_T1", "MP_T1+MN_T0"]
+    assert sorted(tuple(columns[c].label for c in choice) for choice in pairings(topology, columns)) == [
+        ("MP_T0+MN_T0", "MP_T1+MN_T1", "MP_Y+MN_Y"), ("MP_T0+MN_T1", "MP_T1+MN_T0", "MP_Y+MN_Y")]
+    assert driven_runs(topology, columns) == [((0, 1, 2, 3), (4,))]
+
+
+def test_tg_pair_brute_force_and_wide_break(kit):
+    topology = case("tg_pair")
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    least = brute_force(topology, frame)
+    placement = Placer(topology, frame).solve()
+    assert placement.sites == least
+    # the run faces its inverter across a two-pitch break
+    assert Break(4) in placement.slots, placement.describe(columns)
+    check_placement(placement, columns, frame)
+
+
+def test_wide_break_side(kit):
+    topology = case("tg_pair")
+    columns = pair_columns(topology)
+    runs = driven_runs(topology, columns)
+    # inverter left of the run, then right of it; the wide break follows the inverter
+    left = slots_for(columns, (4, 0, 1), ((False, False), (False, False), (True, True)), runs)
+    right = slots_for(columns, (0, 1, 4), ((False, False), (True, True), (False, False)), runs)
+    assert left[1] == Break(4) and all(not isinstance(s, Break) for s in left[2:])
+    assert right[-2] == Break(4) and all(not isinstance(s, Break) for s in right[:-2])
+
+
+def test_both_pairings_come(kit):
+    topology = case("tg_pair")
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    expected = narrowest(topology, columns, frame)
+    kinds = {frozenset(s.column for s in p.slots if isinstance(s, Slot)) for p in expected}
+    assert kinds == {frozenset({0, 1, 4}), frozenset({2, 3, 4})}
+    # spare width goes to the breaks, so one order may come again with other break widths
+    placer = Placer(topology, frame)
+    found = set()
+    least = next(iter(expected)).sites
+    for _ in range(8 * len(expected)):
+        placement = placer.solve()
+        if placement.sites > least:
+            break
+        found.add(shape(placement))
+        placer.cut(placement)
+    assert found == {shape(p) for p in expected}
+
+
+def test_mirrored_keeps_break_widths():
+    topology = case("tg_pair")
+    columns = pair_columns(topology)
+    placement = Placement((Slot(4, True, False), Break(4), Slot(0, False, False), Slot(1, True, True)), 8)
+    mirror = placement.mirrored(columns)
+    assert mirror.slots[2] == Break(4)
+    assert mirror.slots[0] == Slot(1, False, False) and mirror.slots[-1] == Slot(4, False, True)
+    assert mirror.mirrored(columns) == placement
 
 
 # least width
@@ -158,13 +233,13 @@ def test_hand_placements(kit):
     frame = frame_of(topology, kit)
     columns = pair_columns(topology)
     assert [c.label for c in columns] == ["MP_A+MN_A", "MP_B+MN_B"]
-    shared = Placement((Slot(1, False, False), Slot(0, True, False)), 4)
-    broken = Placement((Slot(0, False, False), None, Slot(1, False, False)), 5)
+    shared = Placement((Slot(1, False, False), Slot(0, True, False)), frame.sites(4))
+    broken = Placement((Slot(0, False, False), Break(2), Slot(1, False, False)), frame.sites(6))
     assert not clash(columns[1], columns[0], shared.slots[0], shared.slots[1])
     assert clash(columns[0], columns[1], broken.slots[0], broken.slots[2])
     for placement in (shared, broken):
         check_placement(placement, columns, frame)
-    assert frame.sites(len(shared.slots)) < frame.sites(len(broken.slots))
+    assert shared.sites < broken.sites
 
     for first, second in ((shared, broken), (broken, shared)):
         placer = Placer(topology, frame)
@@ -181,7 +256,7 @@ def test_narrowest_come_first(stem, kit):
     topology = case(stem)
     frame = frame_of(topology, kit)
     columns = pair_columns(topology)
-    expected = narrowest(columns, frame)
+    expected = narrowest(topology, columns, frame)
     least = next(iter(expected)).sites
 
     placer = Placer(topology, frame)
@@ -189,9 +264,9 @@ def test_narrowest_come_first(stem, kit):
     for _ in expected:
         placement = placer.solve()
         check_placement(placement, columns, frame)
-        found.add(placement)
+        found.add(shape(placement))
         placer.cut(placement)
-    assert found == expected
+    assert found == {shape(p) for p in expected}
     if stem == "inverter":
         with pytest.raises(PlaceError) as error:
             placer.solve()
@@ -204,16 +279,16 @@ def test_einv_narrowest_come_first(kit):
     topology = cells.einv_1()
     frame = frame_of(topology, kit)
     columns = pair_columns(topology)
-    expected = narrowest(columns, frame)
+    expected = narrowest(topology, columns, frame)
     assert len(expected) == 32
     placer = Placer(topology, frame)
     found = set()
     for _ in expected:
         placement = placer.solve()
         assert placement.sites == 6
-        found.add(placement)
+        found.add(shape(placement))
         placer.cut(placement)
-    assert found == expected
+    assert found == {shape(p) for p in expected}
     assert placer.solve().sites == 7
 
 
@@ -227,7 +302,7 @@ def test_first_placement_legal(path, kit):
     columns = pair_columns(topology)
     placement = Placer(topology, frame).solve()
     check_placement(placement, columns, frame)
-    forced_breaks_only(placement, columns)
+    forced_breaks_only(placement, columns, topology)
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
@@ -237,7 +312,7 @@ def test_cell_placement_legal(name, kit):
     columns = pair_columns(topology)
     placement = Placer(topology, frame).solve()
     check_placement(placement, columns, frame)
-    forced_breaks_only(placement, columns)
+    forced_breaks_only(placement, columns, topology)
 
 
 def test_no_trailing_break_after_cuts(kit):
@@ -267,13 +342,13 @@ def test_min_sites(kit):
     placer.min_sites = least + 1
     assert placer.solve().sites == least + 1
 
-    # three columns take five slots at most
-    placer.min_sites = frame.sites(5)
-    assert placer.solve().sites == frame.sites(5)
-    placer.min_sites = frame.sites(5) + 1
+    # three columns and two pairs of breaks of two pitches take 22 half pitches at most
+    placer.min_sites = frame.sites(22)
+    assert placer.solve().sites == frame.sites(22)
+    placer.min_sites = frame.sites(22) + 1
     with pytest.raises(PlaceError) as error:
         placer.solve()
-    assert error.value.core == (f"min_sites>={frame.sites(5) + 1}",)
+    assert error.value.core == (f"min_sites>={frame.sites(22) + 1}",)
 
 
 # infeasible
@@ -366,6 +441,8 @@ def test_describe_tells_flips_apart():
     p_flipped = Placement((Slot(0, True, False),), 3).describe(columns)
     n_flipped = Placement((Slot(0, False, True),), 3).describe(columns)
     assert p_flipped != n_flipped
+    wide = Placement((Slot(0, False, False), Break(3), Slot(0, False, False)), 3).describe(columns)
+    assert "|1.5|" in wide
 
 
 # a placement kept from an earlier build
@@ -386,5 +463,9 @@ def test_fits(kit):
 
     # a column missing, or placed twice
     assert not place.fits(Placement((left,), placement.sites), columns)
-    assert not place.fits(Placement((left, right, None, left), placement.sites), columns)
+    assert not place.fits(Placement((left, right, Break(2), left), placement.sites), columns)
     assert not place.fits(Placement((), 0), columns)
+
+    # a break of a width the placer never offers
+    assert place.fits(Placement((left, Break(4), right), placement.sites), columns)
+    assert not place.fits(Placement((left, Break(5), right), placement.sites), columns)

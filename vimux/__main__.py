@@ -9,6 +9,7 @@ from .rules import RuleError, load_rules
 from .topology import SUPPLIES, TopologyError
 
 BUILD = Path("build")
+COMMITTED = Path("cells")
 
 
 def _setting():
@@ -17,8 +18,19 @@ def _setting():
 
 
 def _placement(data):
-    slots = tuple(None if s is None else place.Slot(*s) for s in data["slots"])
-    return place.Placement(slots, data["sites"])
+    slots = []
+    for entry in data["slots"]:
+        if isinstance(entry, int) and not isinstance(entry, bool):
+            slots.append(place.Break(entry))
+        elif isinstance(entry, list) and len(entry) == 3:
+            slots.append(place.Slot(*entry))
+        else:
+            raise TypeError(f"slot {entry!r} is neither a break width nor [column, p_flip, n_flip]")
+    return place.Placement(tuple(slots), data["sites"])
+
+
+def _slots(placement):
+    return [s.size if isinstance(s, place.Break) else [s.column, s.p_flip, s.n_flip] for s in placement.slots]
 
 
 def _topology(cell):
@@ -56,48 +68,71 @@ def do_place(args):
     routing = result.routing
     name = topology.name
     data = {"cell": name,
-            "slots": [None if s is None else [s.column, s.p_flip, s.n_flip]
-                      for s in routing.grid.placement.slots],
+            "slots": _slots(routing.grid.placement),
             "sites": routing.grid.placement.sites,
             "tries": [{"placement": a.placement, "sites": a.sites, "status": a.status,
                        "core": list(a.core)} for a in result.attempts]}
     out = BUILD / "place" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
-    report = BUILD / "reports" / f"{name}.place.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(result.report())
+    # the routing of the accepted placement is written after it, so make takes it as up to date
+    _write_route(routing, result)
     print(result.report(), end="")
 
 
+def _write_route(routing, result):
+    grid = routing.grid
+    name = grid.topology.name
+    data = {"cell": name, "offset": routing.offset, "slots": _slots(grid.placement),
+            "shapes": {grid.elements[i].name: net for i, net in sorted(routing.nets.items())
+                       if grid.elements[i].shapes},
+            "stats": {k: v for k, v in routing.stats.items() if k != "seconds"}}
+    out = BUILD / "route" / f"{name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    report = BUILD / "reports" / f"{name}.place.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(result.report())
+
+
 def _previous(topology):
-    """the last accepted placement, tried first while its columns still fit the topology"""
-    path = BUILD / "place" / f"{topology.name}.json"
-    if not path.is_file():
-        return None
-    try:
-        placement = _placement(json.loads(path.read_text()))
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        print(f"{topology.name}: {path} is not read ({error}), so the search starts afresh", flush=True)
-        return None
-    if not place.fits(placement, place.pair_columns(topology)):
-        print(f"{topology.name}: the last placement no longer fits, so the search starts afresh", flush=True)
-        return None
-    print(f"{topology.name}: trying the last placement first", flush=True)
-    return placement
+    """the last accepted placement, or the committed one, tried first while its columns still fit"""
+    for path in (BUILD / "place" / f"{topology.name}.json", COMMITTED / f"{topology.name}.place.json"):
+        if not path.is_file():
+            continue
+        try:
+            placement = _placement(json.loads(path.read_text()))
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            print(f"{topology.name}: {path} is not read ({error})", flush=True)
+            continue
+        if not place.fits(placement, place.pair_columns(topology)):
+            print(f"{topology.name}: the placement in {path} no longer fits", flush=True)
+            continue
+        print(f"{topology.name}: trying the placement in {path} first", flush=True)
+        return placement
+    print(f"{topology.name}: the search starts afresh", flush=True)
+    return None
 
 
 def do_route(args):
     grid = _grid(args.cell)
     name = grid.topology.name
+    placed = BUILD / "place" / f"{name}.json"
+    routed = BUILD / "route" / f"{name}.json"
+    data = json.loads(placed.read_text())
+    # the place step routes the placement it accepts, and make may not have seen that file yet
+    if routed.is_file() and routed.stat().st_mtime_ns >= placed.stat().st_mtime_ns:
+        try:
+            if json.loads(routed.read_text()).get("slots") == data["slots"]:
+                print(f"{name}: {routed} already routes this placement")
+                return
+        except json.JSONDecodeError:
+            pass
     started = time.perf_counter()
     routing = route.route(grid)
-    data = {"cell": name, "offset": routing.offset,
-            "shapes": {grid.elements[i].name: net for i, net in sorted(routing.nets.items())},
-            "stats": {k: v for k, v in routing.stats.items() if k != "seconds"}}
-    out = BUILD / "route" / f"{name}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    result = generate.Result(routing, [generate.Attempt(t["placement"], t["sites"], t["status"], tuple(t["core"]))
+                                       for t in data["tries"]], route_seconds=time.perf_counter() - started)
+    _write_route(routing, result)
     print(f"{name}: routed in {time.perf_counter() - started:.2f} s, "
           f"{routing.stats['shapes']} shapes, offset {routing.offset / 1000:.3f} um")
 
@@ -127,6 +162,18 @@ def ports_of(topology):
     return ports
 
 
+def do_keep(args):
+    topology = _topology(args.cell)
+    name = topology.name
+    data = json.loads((BUILD / "place" / f"{name}.json").read_text())
+    kept = {"generated": f"by `make placements` from build/place/{name}.json, the placement that "
+                         "`vimux place` routed; place tries it first",
+            "cell": name, "slots": data["slots"], "sites": data["sites"]}
+    out = COMMITTED / f"{name}.place.json"
+    out.write_text(json.dumps(kept, indent=1) + "\n")
+    print(f"{name}: {out}")
+
+
 def do_abstract(args):
     rules, template = _setting()
     topology = _topology(args.cell)
@@ -141,7 +188,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="vimux")
     steps = parser.add_subparsers(dest="step", required=True)
     steps.add_parser("template").set_defaults(run=do_template)
-    for name, run in (("place", do_place), ("route", do_route), ("draw", do_draw), ("abstract", do_abstract)):
+    for name, run in (("place", do_place), ("route", do_route), ("draw", do_draw), ("abstract", do_abstract),
+                      ("keep", do_keep)):
         step = steps.add_parser(name)
         step.add_argument("cell")
         step.set_defaults(run=run)

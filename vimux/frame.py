@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -18,21 +19,21 @@ class Frame:
     half_pitch: int
     n_bottom: int
     p_top: int
-    n_contacts: tuple
-    p_contacts: tuple
-    tracks: tuple
+    contact_pitch: int
+    rows: tuple
+    via_rows: tuple
     poly_levels: tuple
-    contact_row: int
+    poly_contacts: tuple
     gate_extension: int
     rules: dict
     template: object
 
-    def width(self, slots):
-        # contact columns at both ends, one gate or break slot between each pair
-        return 2 * self.edge + 2 * self.half_pitch * slots
+    def width(self, halves):
+        # contact columns at both ends, and half pitches of gates and breaks between them
+        return 2 * self.edge + self.half_pitch * halves
 
-    def sites(self, slots):
-        return math.ceil(self.width(slots) / self.site)
+    def sites(self, halves):
+        return math.ceil(self.width(halves) / self.site)
 
     def activ_span(self, kind, width):
         if kind == "n":
@@ -40,10 +41,13 @@ class Frame:
         return self.p_top - nm(width), self.p_top
 
     def strip_contacts(self, kind, width):
+        # nmos rows climb from the strip's outer edge and pmos rows hang from it, so that
+        # dropping the inner or the outer contact opens a track beside the strip
         low, high = self.activ_span(kind, width)
         enclosure = nm(self.rules["Cnt_c"]) + nm(self.rules["Cnt_a"]) // 2
-        rows = self.n_contacts if kind == "n" else self.p_contacts
-        return tuple(y for y in rows if low + enclosure <= y <= high - enclosure)
+        if kind == "n":
+            return tuple(range(low + enclosure, high - enclosure + 1, self.contact_pitch))
+        return tuple(reversed(range(high - enclosure, low + enclosure - 1, -self.contact_pitch)))
 
 
 def build(template, rules, n_width=0.74, p_width=1.12):
@@ -58,40 +62,54 @@ def build(template, rules, n_width=0.74, p_width=1.12):
     half_cont = r["Cnt_a"] // 2
     half_wire = r["M1_a"] // 2
     half_poly = r["Gat_a"] // 2
-    cap = half_cont + r["M1_c1"]
-    enclosure = r["Cnt_c"] + half_cont
+    contact_pitch = r["Cnt_a"] + r["Cnt_b"]
 
-    # strips pushed out to the ties and implant edges, so that the gap between them holds poly lanes
+    # strips pushed out to the ties and implant edges, so that the gap between them holds poly
     n_bottom = max(nm(template.sub_tie[1]) + r["Gat_d"] + r["Gat_c"], nm(template.psd_tie[1]) + r["pSD_j"])
     p_top = min(nm(template.well_tie[0]) - r["Gat_d"] - r["Gat_c"], nm(template.psd_pmos[1]) - r["pSD_i"])
     n_top = n_bottom + nm(n_width)
     p_bottom = p_top - nm(p_width)
-    contact_pitch = r["Cnt_a"] + r["Cnt_b"]
 
-    # lanes just clear of each strip, and the poly contact row a gate space above the lower lane
-    pad = half_cont + r["Cnt_d"]
+    # poly contacts between the strips at the lowest, middle and highest height that Cnt_e allows
+    lowest = snap_up(n_top + r["Cnt_e"] + half_cont, grid)
+    highest = (p_bottom - r["Cnt_e"] - half_cont) // grid * grid
+    if highest < lowest:
+        poly_contacts = ()
+    elif highest - lowest < 2 * contact_pitch // 2:
+        poly_contacts = tuple(sorted({lowest, highest}))
+    else:
+        poly_contacts = (lowest, snap_up((lowest + highest) // 2, grid), highest)
+
+    # lanes that meet the gate ends of each strip, and the contact heights between them
     lower = snap_up(n_top + r["Gat_d"] + half_poly, grid)
-    upper = p_bottom - r["Gat_d"] - half_poly
-    contact_row = snap_up(lower + half_poly + r["Gat_b"] + pad, grid)
-    if contact_row + half_cont + r["Cnt_e"] > p_bottom:
-        contact_row = snap_up((n_top + p_bottom) // 2, grid)
-    poly_levels = tuple(sorted({lower, contact_row, upper}))
+    upper = (p_bottom - r["Gat_d"] - half_poly) // grid * grid
+    poly_levels = tuple(sorted({lower, upper, *poly_contacts}))
 
-    # metal1 tracks on the via rows of the block router, less the one that crowds the contact row
+    # metal1 rows: a track inside each rail, every contact row, and tracks between the strips at
+    # the contact pitch, clear of the innermost contacts; poly contacts reach them with their own metal
+    bottom = nm(template.vss_rail[1]) + r["M1_e"] + half_wire
+    top = nm(template.vdd_rail[0]) - r["M1_e"] - half_wire
+    frame = Frame(site, height, edge, half_pitch, n_bottom, p_top, contact_pitch, (), (), poly_levels,
+                  poly_contacts, r["Gat_c"], dict(rules), template)
+    n_rows = frame.strip_contacts("n", n_width)
+    p_rows = frame.strip_contacts("p", p_width)
+    cap = half_cont + r["M1_c1"]
+    first = n_rows[-1] + cap + r["M1_b"] + half_wire
+    last = p_rows[0] - cap - r["M1_b"] - half_wire
+    rows = {bottom, top, *n_rows, *p_rows, *range(first, last + 1, r["M1_a"] + r["M1_b"])}
+
+    # the via rows of the block router, where a pin's landing sits on a wire of its own height
     pitch_y = nm(template.pin_grid[1])
-    low = nm(template.vss_rail[1]) + r["M1_e"] + half_wire
-    high = nm(template.vdd_rail[0]) - r["M1_e"] - half_wire
-    rows = [y for y in range(0, height, pitch_y) if low <= y <= high]
-    tracks = sorted({y for y in rows if abs(y - contact_row) >= r["M1_a"] + r["M1_b"]} | {contact_row})
-    middle = [y for y in tracks if n_top <= y <= p_bottom]
-
-    # contacts stop a space short of the first track over each strip
-    first = max(n_bottom + enclosure, nm(template.vss_rail[1]) + r["M1_b"] + cap)
-    ceiling = min(n_top - enclosure, middle[0] - half_wire - r["M1_b"] - cap)
-    n_contacts = tuple(range(first, ceiling + 1, contact_pitch))
-    floor = max(p_bottom + enclosure, middle[-1] + half_wire + r["M1_b"] + cap)
-    top = min(p_top - enclosure, nm(template.vdd_rail[0]) - r["M1_b"] - cap)
-    p_contacts = tuple(range(floor, top + 1, contact_pitch))
-    tracks = tuple(tracks)
-    return Frame(site, height, edge, half_pitch, n_bottom, p_top, n_contacts, p_contacts, tracks,
-                 poly_levels, contact_row, r["Gat_c"], dict(rules), template)
+    end = nm(rules["V1_a"]) // 2 + nm(rules["V1_c1"])
+    via_rows = tuple(y for y in range(0, height, pitch_y) if bottom - half_wire + end <= y <= top + half_wire - end)
+    rows |= set(via_rows)
+    # a row 20 nm from another adds nothing
+    kept = []
+    for y in sorted(rows):
+        if kept and y - kept[-1] <= 4 * grid and y not in via_rows:
+            continue
+        if kept and y - kept[-1] <= 4 * grid and kept[-1] not in via_rows:
+            kept[-1] = y
+            continue
+        kept.append(y)
+    return dataclasses.replace(frame, rows=tuple(kept), via_rows=via_rows)

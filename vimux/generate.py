@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from . import frame as frames
 from .place import Placement, Placer, PlaceError
-from .route import RouteError, build_grid, route
+from .route import RouteError, build_grid, route, track_use
 
 MAX_TRIES = 30
 TRIES_PER_WIDTH = 10
@@ -27,11 +27,17 @@ class Result:
 
     def report(self):
         grid = self.routing.grid
+        stats = self.routing.stats
         lines = [f"cell {grid.topology.name}",
                  f"width {grid.width / 1000:.2f} um, {grid.width // grid.frame.site} sites, "
-                 f"{grid.slots} slots, offset {self.routing.offset / 1000:.3f} um",
-                 f"cp-sat {self.place_seconds:.2f} s, z3 {self.route_seconds:.2f} s",
-                 "tries:"]
+                 f"{grid.halves} half pitches, offset {self.routing.offset / 1000:.3f} um",
+                 f"cp-sat {self.place_seconds:.2f} s, z3 {self.route_seconds:.2f} s "
+                 f"(accepted placement {stats.get('seconds', 0):.2f} s, {stats.get('solves', 0)} solves, "
+                 f"{stats.get('cuts', 0)} cuts, {stats.get('shapes', 0)} shapes)",
+                 "metal1 tracks with horizontal runs:"]
+        for row, nets in track_use(self.routing).items():
+            lines.append(f"  y {row / 1000:.3f} um: {', '.join(nets)}")
+        lines.append("tries:")
         for number, attempt in enumerate(self.attempts, 1):
             line = f"  {number}. {attempt.placement}  ({attempt.sites} sites) {attempt.status}"
             if attempt.core:
@@ -56,7 +62,7 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
         started = time.perf_counter()
         try:
             if first is not None:
-                placement, first = Placement(first.slots, frame.sites(len(first.slots))), None
+                placement, first = Placement(first.slots, frame.sites(first.half_pitches)), None
             else:
                 placement = placer.solve()
         except PlaceError as error:
@@ -77,12 +83,13 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
                                            error.core, time.perf_counter() - started))
             print(f"{topology.name}: {grid.placement_text} ({placement.sites} sites) {error.status}, "
                   f"{time.perf_counter() - started:.1f} s", flush=True)
-            if error.status != "unsat":
+            if error.status not in ("unsat", "unknown"):
                 raise
-            # the router has no preferred side, so the mirror image fails alike
+            # an unroutable placement, or one the router could not decide within its limits, is cut
+            # with its mirror image, since the router has no preferred side
             placer.cut(placement)
             placer.cut(placement.mirrored(placer.columns))
-            # after a few unroutable placements of one width, look at wider ones
+            # after a few failed placements of one width, look at wider ones
             same = [a for a in result.attempts if a.sites == placement.sites]
             if len(same) >= TRIES_PER_WIDTH:
                 placer.min_sites = placement.sites + 1
@@ -94,5 +101,5 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
         result.routing = routing
         return result
     raise RouteError(f"{topology.name}: no routable placement in {max_tries} tries:\n"
-                     + "\n".join(f"  {a.placement}: {', '.join(a.core)}" for a in result.attempts),
-                     (), "unsat")
+                     + "\n".join(f"  {a.placement}: {a.status}" + (f", {', '.join(a.core)}" if a.core else "")
+                                  for a in result.attempts), (), "unsat")

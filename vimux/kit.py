@@ -102,10 +102,10 @@ def kit_file(kit="ihp-sg13g2", item="gds", pdk_root=None) -> Path:
     return path
 
 
-def template_margin(rule, kit_margin, grid=0.005) -> float:
+def template_margin(rule, kit_margin, grid=0.005, floor=0.0) -> float:
     if grid <= 0:
         raise ValueError(f"grid must be positive, got {grid}")
-    need = max(rule - kit_margin, rule / 2)
+    need = max(rule - kit_margin, rule / 2, floor)
 
     # the tolerance keeps float noise (0.105 / 0.005 = 21.000000000000004) from adding a step
     steps = math.ceil(need / grid - 1e-6)
@@ -139,7 +139,7 @@ def _is_number(value):
 def read_template(kit="ihp-sg13g2", pdk_root=None, rules=None) -> Template:
     if rules is None:
         rules = load_rules()
-    needed = ("grid", *MARGIN_RULES.values())
+    needed = ("grid", "pSD_c", *MARGIN_RULES.values())
     missing = [name for name in needed if name not in rules]
     if missing:
         raise RuleError(f"rules lack {', '.join(missing)}")
@@ -263,7 +263,9 @@ def _measure(kit, folder, rule_items):
         least = min(margins[layer].values())
         kit_margins[layer] = to_um(least)
         tightest[layer] = tuple(sorted(name for name, value in margins[layer].items() if value == least))
-        template_margins[layer] = template_margin(rules[rule], kit_margins[layer], rules["grid"])
+        # a pmos strip at the edge must stay enclosed by pSD, which ends psd_overhang past the edge
+        floor = rules["pSD_c"] - psd_overhang if layer == "Activ" else 0.0
+        template_margins[layer] = template_margin(rules[rule], kit_margins[layer], rules["grid"], floor)
 
     return Template(
         kit=kit,

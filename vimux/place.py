@@ -6,6 +6,10 @@ from ortools.sat.python import cp_model
 SEED = 7
 DETERMINISTIC_LIMIT = 60.0
 
+# break widths in half pitches: one pitch, one and a half, two
+BREAKS = (2, 3, 4)
+WIDE_BREAK = 4
+
 
 class PlaceError(Exception):
     def __init__(self, message, core=()):
@@ -35,6 +39,15 @@ class Slot:
 
 
 @dataclass(frozen=True)
+class Break:
+    size: int = 2
+
+    @property
+    def label(self):
+        return {2: "|", 3: "|1.5|", 4: "|2|"}.get(self.size, f"|{self.size / 2}|")
+
+
+@dataclass(frozen=True)
 class Placement:
     slots: tuple
     sites: int
@@ -43,8 +56,8 @@ class Placement:
         """the same placement seen from the other edge"""
         slots = []
         for slot in reversed(self.slots):
-            if slot is None:
-                slots.append(None)
+            if isinstance(slot, Break):
+                slots.append(slot)
                 continue
             column = columns[slot.column]
             slots.append(Slot(slot.column, column.p is not None and not slot.p_flip,
@@ -53,13 +66,17 @@ class Placement:
 
     @property
     def breaks(self):
-        return sum(1 for s in self.slots if s is None)
+        return sum(1 for s in self.slots if isinstance(s, Break))
+
+    @property
+    def half_pitches(self):
+        return sum(s.size if isinstance(s, Break) else 2 for s in self.slots)
 
     def describe(self, columns):
         words = []
         for slot in self.slots:
-            if slot is None:
-                words.append("|")
+            if isinstance(slot, Break):
+                words.append(slot.label)
                 continue
             column = columns[slot.column]
             words.append("+".join(d.name + ("~" if flip else "")
@@ -68,32 +85,61 @@ class Placement:
         return " ".join(words)
 
 
+def transmission_gates(topology):
+    """(pmos, nmos) pairs on the same two diffusion nets with different gates"""
+    found = []
+    taken = set()
+    for p in topology.devices:
+        if p.kind != "p":
+            continue
+        for n in topology.devices:
+            if (n.kind == "n" and n.name not in taken and p.name not in taken
+                    and {n.source, n.drain} == {p.source, p.drain} and n.gate != p.gate):
+                found.append((p, n))
+                taken |= {p.name, n.name}
+    return found
+
+
+def partners(gates):
+    """pairs of transmission gates onto one node with their gates swapped, the select pairs"""
+    found = []
+    used = set()
+    for a, b in itertools.combinations(range(len(gates)), 2):
+        (p1, n1), (p2, n2) = gates[a], gates[b]
+        shared = {p1.source, p1.drain} & {p2.source, p2.drain}
+        if a in used or b in used or not shared:
+            continue
+        if p1.gate == n2.gate and p2.gate == n1.gate:
+            found.append((a, b, sorted(shared)[0]))
+            used |= {a, b}
+    return found
+
+
 def pair_columns(topology):
-    """transmission gates first, as split columns, then devices with a common gate"""
+    """candidate columns: both pairings of each select pair of transmission gates, then
+    the other devices paired by common gate, then singles"""
     columns = []
     taken = set()
-    devices = topology.devices
-
-    def partner_of(device, matches):
-        for other in devices:
-            if other.name not in taken and other.kind != device.kind and matches(other):
-                return other
-        return None
-
-    for rule in ("gate pair", "common gate"):
-        for device in devices:
-            if device.name in taken:
-                continue
-            if rule == "gate pair":
-                partner = partner_of(device, lambda o: {o.source, o.drain} == {device.source, device.drain}
-                                     and o.gate != device.gate)
-            else:
-                partner = partner_of(device, lambda o: o.gate == device.gate)
-            if partner is None:
-                continue
-            taken |= {device.name, partner.name}
-            p, n = (device, partner) if device.kind == "p" else (partner, device)
+    gates = transmission_gates(topology)
+    for a, b, _ in partners(gates):
+        (p1, n1), (p2, n2) = gates[a], gates[b]
+        columns += [Column(p1, n1), Column(p2, n2), Column(p1, n2), Column(p2, n1)]
+        taken |= {p1.name, n1.name, p2.name, n2.name}
+    for p, n in gates:
+        if p.name not in taken:
             columns.append(Column(p, n))
+            taken |= {p.name, n.name}
+    devices = topology.devices
+    for device in devices:
+        if device.name in taken:
+            continue
+        partner = next((o for o in devices if o.name not in taken and o.kind != device.kind
+                        and o.gate == device.gate), None)
+        if partner is None:
+            continue
+        taken |= {device.name, partner.name}
+        p, n = (device, partner) if device.kind == "p" else (partner, device)
+        columns.append(Column(p, n))
     for device in devices:
         if device.name not in taken:
             taken.add(device.name)
@@ -101,12 +147,44 @@ def pair_columns(topology):
     return tuple(columns)
 
 
+def pairings(topology, columns):
+    """every choice of columns that holds each device once"""
+    names = {d.name for d in topology.devices}
+    found = []
+    for size in range(1, len(columns) + 1):
+        for choice in itertools.combinations(range(len(columns)), size):
+            held = [d.name for c in choice for d in columns[c].devices]
+            if len(held) == len(set(held)) and set(held) == names:
+                found.append(choice)
+    return found
+
+
+def driven_runs(topology, columns):
+    """(run columns, driven columns) for each select pair whose inside node drives a gate elsewhere"""
+    gates = transmission_gates(topology)
+    inside = {d.name for pair in gates for d in pair}
+    runs = []
+    for a, b, node in partners(gates):
+        members = {d.name for d in gates[a] + gates[b]}
+        run = [c for c, column in enumerate(columns) if {d.name for d in column.devices} <= members]
+        driven = [c for c, column in enumerate(columns)
+                  if any(d.gate == node and d.name not in inside for d in column.devices)]
+        if driven:
+            runs.append((tuple(run), tuple(driven)))
+    return runs
+
+
 def fits(placement, columns):
-    """every column placed once, and shared contacts between neighbours on one net"""
-    slots = [s for s in placement.slots if s is not None]
-    if sorted(s.column for s in slots) != list(range(len(columns))):
+    """one column for each device, and shared contacts between neighbours on one net"""
+    slots = [s for s in placement.slots if isinstance(s, Slot)]
+    if any(not 0 <= s.column < len(columns) for s in slots):
         return False
-    return not any(left is not None and right is not None
+    held = [d.name for s in slots for d in columns[s.column].devices]
+    if len(held) != len(set(held)) or set(held) != {d.name for c in columns for d in c.devices}:
+        return False
+    if any(isinstance(s, Break) and s.size not in BREAKS for s in placement.slots):
+        return False
+    return not any(isinstance(left, Slot) and isinstance(right, Slot)
                    and clash(columns[left.column], columns[right.column], left, right)
                    for left, right in zip(placement.slots, placement.slots[1:]))
 
@@ -126,28 +204,45 @@ def clash(left, right, left_slot, right_slot):
     return False
 
 
-def slots_for(columns, order, flips):
+def slots_for(columns, order, flips, runs=()):
+    """breaks only where neighbours clash, and two pitches beside a run on the side it drives"""
+    wide = set()
+    for run, driven in runs:
+        positions = [i for i, c in enumerate(order) if c in run]
+        targets = [i for i, c in enumerate(order) if c in driven]
+        if not positions:
+            continue
+        if any(t < min(positions) for t in targets):
+            wide.add(min(positions) - 1)
+        if any(t > max(positions) for t in targets):
+            wide.add(max(positions))
     slots = []
     for index, (column, (p_flip, n_flip)) in enumerate(zip(order, flips)):
         slot = Slot(column, p_flip, n_flip)
-        if slots and clash(columns[slots[-1].column], columns[column], slots[-1], slot):
-            slots.append(None)
+        if slots:
+            if index - 1 in wide:
+                slots.append(Break(WIDE_BREAK))
+            elif clash(columns[slots[-1].column], columns[column], slots[-1], slot):
+                slots.append(Break(2))
         slots.append(slot)
     return tuple(slots)
 
 
 def brute_force(topology, frame):
-    """least width over every order and orientation, breaks only where needed"""
+    """least width over every pairing, order and orientation, breaks only where needed"""
     columns = pair_columns(topology)
+    runs = driven_runs(topology, columns)
     best = None
-    flip_choices = [list(itertools.product(*[(False, True) if d else (False,) for d in (c.p, c.n)]))
-                    for c in columns]
-    for order in itertools.permutations(range(len(columns))):
-        for flips in itertools.product(*[flip_choices[c] for c in order]):
-            slots = slots_for(columns, order, flips)
-            sites = frame.sites(len(slots))
-            if best is None or sites < best:
-                best = sites
+    for choice in pairings(topology, columns):
+        flip_choices = {c: list(itertools.product(*[(False, True) if d else (False,)
+                                                    for d in (columns[c].p, columns[c].n)]))
+                        for c in choice}
+        for order in itertools.permutations(choice):
+            for flips in itertools.product(*[flip_choices[c] for c in order]):
+                slots = slots_for(columns, order, flips, runs)
+                sites = frame.sites(sum(s.size if isinstance(s, Break) else 2 for s in slots))
+                if best is None or sites < best:
+                    best = sites
     return best
 
 
@@ -156,6 +251,7 @@ class Placer:
         self.topology = topology
         self.frame = frame
         self.columns = pair_columns(topology)
+        self.runs = driven_runs(topology, self.columns)
         self.max_sites = max_sites
         self.min_sites = None
         self.cuts = []
@@ -166,26 +262,37 @@ class Placer:
     def solve(self):
         columns = self.columns
         count = len(columns)
-        slot_count = 2 * count - 1
+        devices = self.topology.devices
+        slot_count = 2 * len(devices) - 1
         model = cp_model.CpModel()
+        chosen = [model.NewBoolVar(f"column_{c}") for c in range(count)]
         at = [[model.NewBoolVar(f"at_{c}_{s}") for s in range(slot_count)] for c in range(count)]
-        gap = [model.NewBoolVar(f"break_{s}") for s in range(slot_count)]
+        gap = {(b, s): model.NewBoolVar(f"break{b}_{s}") for b in BREAKS for s in range(slot_count)}
         used = [model.NewBoolVar(f"used_{s}") for s in range(slot_count)]
         flip = {}
         for column in columns:
             for device in column.devices:
-                flip[device.name] = model.NewBoolVar(f"flip_{device.name}")
+                if device.name not in flip:
+                    flip[device.name] = model.NewBoolVar(f"flip_{device.name}")
 
+        # each device in one chosen column, each chosen column in one slot
+        for device in devices:
+            model.AddExactlyOne([chosen[c] for c, column in enumerate(columns) if device in column.devices])
         for c in range(count):
-            model.AddExactlyOne(at[c])
+            model.Add(sum(at[c]) == chosen[c])
+        breaks = [sum(gap[b, s] for b in BREAKS) for s in range(slot_count)]
         for s in range(slot_count):
-            model.Add(sum(at[c][s] for c in range(count)) + gap[s] == used[s])
+            model.Add(sum(at[c][s] for c in range(count)) + breaks[s] == used[s])
             if s + 1 < slot_count:
                 model.AddImplication(used[s + 1], used[s])
-                model.AddImplication(gap[s], used[s + 1])
-                model.AddImplication(gap[s], gap[s + 1].Not())
-        model.Add(gap[0] == 0)
-        model.Add(gap[slot_count - 1] == 0)
+                for b in BREAKS:
+                    model.AddImplication(gap[b, s], used[s + 1])
+        for b in BREAKS:
+            model.Add(gap[b, 0] == 0)
+            model.Add(gap[b, slot_count - 1] == 0)
+        # two breaks in a row at most
+        for s in range(slot_count - 2):
+            model.Add(breaks[s] + breaks[s + 1] + breaks[s + 2] <= 2)
 
         # neighbours that share a diffusion contact must face with equal nets
         def facing(a, b):
@@ -200,6 +307,8 @@ class Placer:
             return options
 
         for c, d in itertools.permutations(range(count), 2):
+            if set(columns[c].devices) & set(columns[d].devices):
+                continue
             conditions = []
             for kind in ("p", "n"):
                 a, b = getattr(columns[c], kind), getattr(columns[d], kind)
@@ -209,12 +318,34 @@ class Placer:
                 for options in conditions:
                     model.AddBoolOr(options).OnlyEnforceIf([at[c][s], at[d][s + 1]])
 
-        slots = model.NewIntVar(count, slot_count, "slots")
-        model.Add(slots == sum(used))
+        # a select pair whose inside node drives a gate elsewhere has a two-pitch break on that side
+        for run, driven in self.runs:
+            here = [model.NewBoolVar(f"run_{s}") for s in range(slot_count)]
+            seen = [model.NewBoolVar(f"run_seen_{s}") for s in range(slot_count)]
+            later = [model.NewBoolVar(f"run_later_{s}") for s in range(slot_count)]
+            for s in range(slot_count):
+                model.AddMaxEquality(here[s], [at[c][s] for c in run])
+                model.AddMaxEquality(seen[s], here[:s + 1])
+                model.AddMaxEquality(later[s], here[s:])
+            for s in range(slot_count):
+                before = [at[d][t] for d in driven for t in range(s)]
+                after = [at[d][t] for d in driven for t in range(s + 1, slot_count)]
+                if s > 0 and before:
+                    left = model.NewBoolVar("")
+                    model.AddMaxEquality(left, before)
+                    model.AddImplication(left, gap[WIDE_BREAK, s - 1]).OnlyEnforceIf([here[s], seen[s - 1].Not()])
+                if s + 1 < slot_count and after:
+                    right = model.NewBoolVar("")
+                    model.AddMaxEquality(right, after)
+                    model.AddImplication(right, gap[WIDE_BREAK, s + 1]).OnlyEnforceIf([here[s], later[s + 1].Not()])
+
+        halves = model.NewIntVar(0, 4 * slot_count, "half_pitches")
+        model.Add(halves == sum(2 * at[c][s] for c in range(count) for s in range(slot_count))
+                  + sum(b * gap[b, s] for b in BREAKS for s in range(slot_count)))
         sites = model.NewIntVar(0, 1000, "sites")
-        model.Add(sites * self.frame.site >= 2 * self.frame.edge + 2 * self.frame.half_pitch * slots)
-        model.Add(sites * self.frame.site < 2 * self.frame.edge + 2 * self.frame.half_pitch * slots
-                  + self.frame.site)
+        frame = self.frame
+        model.Add(sites * frame.site >= 2 * frame.edge + frame.half_pitch * halves)
+        model.Add(sites * frame.site < 2 * frame.edge + frame.half_pitch * halves + frame.site)
 
         assumptions = {}
         if self.max_sites is not None:
@@ -228,9 +359,11 @@ class Placer:
         for index, placement in enumerate(self.cuts):
             literal = model.NewBoolVar(f"cut_{index}")
             same = [used[len(placement.slots)].Not()] if len(placement.slots) < slot_count else []
+            if len(placement.slots) > slot_count:
+                continue
             for s, slot in enumerate(placement.slots):
-                if slot is None:
-                    same.append(gap[s])
+                if isinstance(slot, Break):
+                    same.append(gap[slot.size, s])
                     continue
                 same.append(at[slot.column][s])
                 column = columns[slot.column]
@@ -242,7 +375,7 @@ class Placer:
             model.AddBoolOr([x.Not() for x in same]).OnlyEnforceIf(literal)
             assumptions[literal.Index()] = f"cut_{index}"
 
-        # second goal: short nets, as a stand-in for the tracks they need
+        # second goal: short nets, as a stand-in for the tracks they need; last, spare width in the breaks
         position = [sum(s * at[c][s] for s in range(slot_count)) for c in range(count)]
         spans = []
         for net in self.topology.nets():
@@ -252,10 +385,13 @@ class Placer:
                 continue
             high = model.NewIntVar(0, slot_count, f"high_{net}")
             low = model.NewIntVar(0, slot_count, f"low_{net}")
-            model.AddMaxEquality(high, [position[c] for c in holders])
-            model.AddMinEquality(low, [position[c] for c in holders])
+            for c in holders:
+                model.Add(high >= position[c]).OnlyEnforceIf(chosen[c])
+                model.Add(low <= position[c]).OnlyEnforceIf(chosen[c])
             spans.append(high - low)
-        model.Minimize(sites * (slot_count * (len(spans) + 1) + 1) + sum(spans))
+        room = 4 * slot_count + 1
+        weight = room * (slot_count * (len(spans) + 1) + 1)
+        model.Minimize(sites * weight + room * sum(spans) - halves)
 
         for index in assumptions:
             model.AddAssumption(model.GetBoolVarFromProtoIndex(index))
@@ -276,8 +412,9 @@ class Placer:
         for s in range(slot_count):
             if not solver.Value(used[s]):
                 break
-            if solver.Value(gap[s]):
-                result.append(None)
+            size = next((b for b in BREAKS if solver.Value(gap[b, s])), None)
+            if size:
+                result.append(Break(size))
                 continue
             c = next(c for c in range(count) if solver.Value(at[c][s]))
             column = columns[c]

@@ -1,3 +1,4 @@
+import heapq
 import time
 from dataclasses import dataclass, field
 
@@ -5,15 +6,23 @@ import klayout.db as db
 import z3
 
 from .frame import nm
-from .place import ends
+from .place import Break, ends
 from .topology import SUPPLIES
 
 SEED = 11
-RESOURCE_LIMIT = 40_000_000
-SHRINK_STEPS = 4
+RESOURCE_LIMIT = 400_000_000
+SHRINK_STEPS = 3
 OFFSET_STEPS = 4
 PIN_LANDINGS = 1
-AREA_ROUNDS = 20
+CUT_ROUNDS = 200
+PROOF_ROUNDS = 30
+
+# shapes whose net is known but which the router may leave out
+OPTIONAL = ("contact",)
+WIRES = ("edge", "pedge")
+TRACE = False
+SKETCH_ROUNDS = 12
+PENALTY_GROWTH = 1.3
 
 
 class RouteError(Exception):
@@ -34,17 +43,29 @@ class Element:
 
 
 @dataclass
+class Terminal:
+    """a diffusion terminal: its contact elements, one virtual element, and whether every contact is kept"""
+    net: str
+    strip: str
+    x: int
+    contacts: tuple
+    every: bool
+    element: int = None
+
+
+@dataclass
 class Grid:
     topology: object
     placement: object
     frame: object
-    slots: int
+    halves: int
     width: int
     offsets: tuple
     elements: list
     activ: list
     devices: list
     ports: tuple
+    terminals: list = field(default_factory=list)
     touch: list = field(default_factory=list)
     close: list = field(default_factory=list)
     placement_text: str = ""
@@ -58,7 +79,8 @@ class Routing:
     stats: dict
 
     def used(self):
-        return [(self.grid.elements[i], net) for i, net in sorted(self.nets.items())]
+        return [(self.grid.elements[i], net) for i, net in sorted(self.nets.items())
+                if self.grid.elements[i].shapes]
 
 
 def box_distance(a, b):
@@ -74,15 +96,14 @@ def touching(a, b):
 
 
 def gap_box(a, b):
-    xs = sorted((a[0], a[2], b[0], b[2]))
-    ys = sorted((a[1], a[3], b[1], b[3]))
     ox = min(a[2], b[2]) - max(a[0], b[0])
     oy = min(a[3], b[3]) - max(a[1], b[1])
     if ox > 0:
-        return (max(a[0], b[0]), min(a[3], b[3]) if a[1] > b[1] else min(a[3], b[3]),
-                min(a[2], b[2]), max(a[1], b[1]))
+        return (max(a[0], b[0]), min(a[3], b[3]), min(a[2], b[2]), max(a[1], b[1]))
     if oy > 0:
         return (min(a[2], b[2]), max(a[1], b[1]), max(a[0], b[0]), min(a[3], b[3]))
+    xs = sorted((a[0], a[2], b[0], b[2]))
+    ys = sorted((a[1], a[3], b[1], b[3]))
     return (xs[1], ys[1], xs[2], ys[2])
 
 
@@ -91,20 +112,50 @@ def contains(outer, inner):
             and outer[2] >= inner[2] and outer[3] >= inner[3])
 
 
+def columns_of(placement):
+    """contact columns and gate columns in half pitches from the first contact column, and the
+    x positions inside each break that hold a vertical wire between the walls beside it"""
+    position = 0
+    slots = []
+    inside = []
+    for slot in placement.slots:
+        if isinstance(slot, Break):
+            inside.append((position, slot.size))
+            position += slot.size
+            continue
+        slots.append((slot, position))
+        position += 2
+    return slots, inside, position
+
+
+def break_positions(start, size, half_pitch, rules, grid):
+    """x positions in a break that clear M1_b from Metal1 on both contact columns"""
+    reach = nm(rules["M1_a"]) + nm(rules["M1_b"])
+    left = start * half_pitch
+    right = (start + size) * half_pitch
+    found = set()
+    x = left + reach
+    while x + reach <= right:
+        found.add(x)
+        found.add(right - (x - left))
+        x += reach
+    if size % 2:
+        middle = (left + right) // 2 // grid * grid
+        found |= {middle, left + right - middle}
+    return {x for x in found if left < x < right and (x - left) % half_pitch}
+
+
 def build_grid(topology, placement, frame, columns):
-    rules = {k: nm(v) for k, v in frame.rules.items() if k != "M1_d"}
+    rules = {k: nm(v) for k, v in frame.rules.items() if k not in ("M1_d", "Act_d", "Gat_e")}
     hp = frame.half_pitch
-    count = len(placement.slots)
-    width = frame.sites(count) * frame.site
+    slots, inside, halves = columns_of(placement)
+    width = frame.sites(halves) * frame.site
     least = frame.edge
-    most = width - frame.edge - 2 * hp * count
+    most = width - frame.edge - hp * halves
     # cell offsets in steps that move the via grid against the contact columns
     step = max(rules["grid"], ((most - least) // OFFSET_STEPS // rules["grid"]) * rules["grid"])
     # a set that is the same from either edge, so that a mirrored placement routes alike
     offsets = tuple(sorted({o for i in range(0, most - least + 1, step) for o in (least + i, most - i)}))
-
-    def x(k):
-        return k * hp
 
     elements = []
     activ = []
@@ -112,128 +163,122 @@ def build_grid(topology, placement, frame, columns):
 
     def add(name, kind, shapes, net=None, offsets=None):
         elements.append(Element(name, kind, shapes, net, offsets))
+        return len(elements) - 1
+
+    half_cont = rules["Cnt_a"] // 2
+    half_wire = rules["M1_a"] // 2
+    half_poly = rules["Gat_a"] // 2
+    enclosure = rules["Cnt_c"] + half_cont
+    cap = half_cont + rules["M1_c1"]
 
     # devices, diffusion and gates
-    strip_devices = {"p": [None] * count, "n": [None] * count}
-    for s, slot in enumerate(placement.slots):
-        if slot is None:
-            continue
+    strip = {"p": {}, "n": {}}
+    for slot, position in slots:
         column = columns[slot.column]
         for kind in ("p", "n"):
             device = getattr(column, kind)
-            if device is not None:
-                strip_devices[kind][s] = (device, getattr(slot, kind + "_flip"))
+            if device is None:
+                continue
+            flip = getattr(slot, kind + "_flip")
+            strip[kind][position] = (device, flip)
+            low, high = frame.activ_span(kind, device.width)
+            x = position * hp
+            activ.append((x - enclosure, low, x + 2 * hp + enclosure, high))
+            gate = (x + hp - nm(device.length) // 2, low - frame.gate_extension,
+                    x + hp + nm(device.length) // 2, high + frame.gate_extension)
+            add(f"gate_{kind}{position + 1}", "gate", {"poly": [gate]}, device.gate)
+            devices.append((device, position + 1, flip))
 
-    enclosure = rules["Cnt_c"] + rules["Cnt_a"] // 2
-    half_cont = rules["Cnt_a"] // 2
+    # diffusion contacts, each optional, on every contact row that fits both neighbours
     terminal_count = {}
     for device in topology.devices:
         for net in (device.source, device.drain):
             terminal_count[net] = terminal_count.get(net, 0) + 1
     gate_nets = {d.gate for d in topology.devices}
-
+    terminals = []
     for kind in ("p", "n"):
-        row = strip_devices[kind]
-        for s, entry in enumerate(row):
-            if entry is None:
-                continue
-            device, flip = entry
-            low, high = frame.activ_span(kind, device.width)
-            activ.append((x(2 * s) - enclosure, low, x(2 * s + 2) + enclosure, high))
-            gate = (x(2 * s + 1) - nm(device.length) // 2, low - frame.gate_extension,
-                    x(2 * s + 1) + nm(device.length) // 2, high + frame.gate_extension)
-            add(f"gate_{kind}{s}", "gate", {"poly": [gate]}, device.gate)
-            devices.append((device, s, flip))
-        for c in range(count + 1):
-            left = row[c - 1] if c >= 1 else None
-            right = row[c] if c < count else None
+        placed = strip[kind]
+        stops = sorted({p for p in placed} | {p + 2 for p in placed})
+        for u in stops:
+            left = placed.get(u - 2)
+            right = placed.get(u)
             nets = []
             if left:
-                nets.append(ends(left[0], left[1])[1])
+                nets.append(ends(*left)[1])
             if right:
-                nets.append(ends(right[0], right[1])[0])
-            if not nets:
-                continue
+                nets.append(ends(*right)[0])
             if len(set(nets)) != 1:
-                raise RouteError(f"{topology.name}: contact column {c} of the {kind} strip "
+                raise RouteError(f"{topology.name}: contact column {u} of the {kind} strip "
                                  f"joins {' and '.join(nets)}", ("placement",))
             net = nets[0]
             if (len(nets) == 2 and net not in topology.ports and terminal_count[net] == 2
                     and net not in gate_nets):
                 continue
-            tracks = None
+            rows = None
             for entry in (left, right):
                 if entry:
-                    inside = set(frame.strip_contacts(kind, entry[0].width))
-                    tracks = inside if tracks is None else tracks & inside
-            tracks = sorted(tracks)
-            if not tracks:
-                raise RouteError(f"{topology.name}: no contact fits column {c} of the {kind} strip",
+                    fitting = set(frame.strip_contacts(kind, entry[0].width))
+                    rows = fitting if rows is None else rows & fitting
+            if not rows:
+                raise RouteError(f"{topology.name}: no contact fits column {u} of the {kind} strip",
                                  ("template",))
-            xc = x(2 * c)
-            conts = [(xc - half_cont, t - half_cont, xc + half_cont, t + half_cont) for t in tracks]
-            cap = half_cont + rules["M1_c1"]
-            low, high = tracks[0] - cap, tracks[-1] + cap
-            # the strap reaches the nearest metal track toward the middle of the cell
-            half_wire = rules["M1_a"] // 2
-            if not any(low - half_wire <= t <= high + half_wire for t in frame.tracks):
-                if kind == "n":
-                    high = min(t for t in frame.tracks if t > high) - half_wire
-                else:
-                    low = max(t for t in frame.tracks if t < low) + half_wire
-            metal = (xc - half_wire, low, xc + half_wire, high)
-            add(f"diff_{kind}{c}", "stack", {"cont": conts, "M1": [metal]}, net)
+            x = u * hp
+            found = []
+            for y in sorted(rows):
+                found.append(add(f"dc_{kind}{u}_{y}", "contact",
+                                 {"cont": [(x - half_cont, y - half_cont, x + half_cont, y + half_cont)],
+                                  "M1": [(x - half_wire, y - cap, x + half_wire, y + cap)]}, net))
+            # output terminals of the last stage keep every contact
+            terminals.append(Terminal(net, kind, x, tuple(found), net in topology.outputs))
 
     # rails
     template = frame.template
     span = (-width, 2 * width)
-    add("rail_VSS", "rail", {"M1": [(span[0], nm(template.vss_rail[0]), span[1], nm(template.vss_rail[1]))]}, "VSS")
-    add("rail_VDD", "rail", {"M1": [(span[0], nm(template.vdd_rail[0]), span[1], nm(template.vdd_rail[1]))]}, "VDD")
+    vss_top = nm(template.vss_rail[1])
+    vdd_bottom = nm(template.vdd_rail[0])
+    add("rail_VSS", "rail", {"M1": [(span[0], nm(template.vss_rail[0]), span[1], vss_top)]}, "VSS")
+    add("rail_VDD", "rail", {"M1": [(span[0], vdd_bottom, span[1], nm(template.vdd_rail[1]))]}, "VDD")
 
-    # metal1 grid
-    half = rules["M1_a"] // 2
-    tracks = frame.tracks
-    # one column past each end, where the cell offset leaves room for it
-    columns_k = range(-1, 2 * count + 2)
-    for k in columns_k:
-        for t in tracks:
-            add(f"m1_{k}_{t}", "node", {"M1": [(x(k) - half, t - half, x(k) + half, t + half)]})
-        for t in tracks:
-            if k + 1 in columns_k:
-                add(f"m1h_{k}_{t}", "edge", {"M1": [(x(k), t - half, x(k + 1), t + half)]})
-        for low, high in zip(tracks, tracks[1:]):
-            add(f"m1v_{k}_{low}", "edge", {"M1": [(x(k) - half, low, x(k) + half, high)]})
-        if k < 0 or k > 2 * count:
-            continue
-        add(f"m1s_{k}_VSS", "edge", {"M1": [(x(k) - half, 0, x(k) + half, tracks[0])]})
-        add(f"m1s_{k}_VDD", "edge", {"M1": [(x(k) - half, tracks[-1], x(k) + half, frame.height)]})
+    # metal1 lattice: every half pitch, one past each end, and the free positions in the breaks
+    xs = {u * hp for u in range(-1, halves + 2)}
+    for start, size in inside:
+        xs |= break_positions(start, size, hp, frame.rules, rules["grid"])
+    xs = sorted(xs)
+    rows = frame.rows
+    for x in xs:
+        for y in rows:
+            add(f"m1_{x}_{y}", "node", {"M1": [(x - half_wire, y - half_wire, x + half_wire, y + half_wire)]})
+        # wires run over the nodes at both ends, so that one alone is as wide as the rule
+        for low, high in zip(rows, rows[1:]):
+            add(f"m1v_{x}_{low}", "edge", {"M1": [(x - half_wire, low - half_wire, x + half_wire, high + half_wire)]})
+        add(f"m1s_{x}_VSS", "stub", {"M1": [(x - half_wire, vss_top - half_wire, x + half_wire, rows[0])]})
+        add(f"m1s_{x}_VDD", "stub", {"M1": [(x - half_wire, rows[-1], x + half_wire, vdd_bottom + half_wire)]})
+    for left, right in zip(xs, xs[1:]):
+        for y in rows:
+            add(f"m1h_{left}_{y}", "edge", {"M1": [(left - half_wire, y - half_wire, right + half_wire, y + half_wire)]})
 
-    # poly lanes between the strips, and the poly contact row
-    poly_half = nm(0.13) // 2
+    # poly lattice between the strips, and poly contacts on it
+    # between the strips the lanes and contact heights; in breaks and past the ends, where no
+    # diffusion is near, poly may also run at every metal1 row and cross a wire there
+    pxs = sorted(x for x in xs if 0 <= x <= halves * hp)
+    levels = tuple(sorted(set(frame.poly_levels) | set(frame.rows)))
+    heights = tuple(sorted(set(frame.poly_contacts) | set(frame.rows)))
     pad = half_cont + rules["Cnt_d"]
-    land_long = half_cont + rules["M1_c1"]
-    levels = frame.poly_levels
-    for k in range(2 * count + 1):
-        g = x(k)
+    for x in pxs:
         for y in levels:
-            add(f"po_{k}_{y}", "pnode", {"poly": [(g - poly_half, y - poly_half, g + poly_half, y + poly_half)]})
-            if k < 2 * count:
-                add(f"poh_{k}_{y}", "pedge", {"poly": [(g, y - poly_half, x(k + 1), y + poly_half)]})
+            add(f"po_{x}_{y}", "pnode", {"poly": [(x - half_poly, y - half_poly, x + half_poly, y + half_poly)]})
         for low, high in zip(levels, levels[1:]):
-            add(f"pov_{k}_{low}", "pedge", {"poly": [(g - poly_half, low, g + poly_half, high)]})
-        t = frame.contact_row
-        cont = (g - half_cont, t - half_cont, g + half_cont, t + half_cont)
-        reaches = {"c": (g - pad, g + pad)}
-        if k > 0:
-            reaches["l"] = (x(k - 1) - poly_half, g + pad)
-        if k < 2 * count:
-            reaches["r"] = (g - pad, x(k + 1) + poly_half)
-        for reach, (left, right) in reaches.items():
-            pad_box = (left, t - pad, right, t + pad)
-            add(f"pc_{k}_{reach}h", "pcont", {"cont": [cont], "poly": [pad_box],
-                                              "M1": [(g - land_long, t - half, g + land_long, t + half)]})
-            add(f"pc_{k}_{reach}v", "pcont", {"cont": [cont], "poly": [pad_box],
-                                              "M1": [(g - half, t - land_long, g + half, t + land_long)]})
+            add(f"pov_{x}_{low}", "pedge", {"poly": [(x - half_poly, low - half_poly, x + half_poly, high + half_poly)]})
+        for y in heights:
+            cont = (x - half_cont, y - half_cont, x + half_cont, y + half_cont)
+            square = (x - pad, y - pad, x + pad, y + pad)
+            add(f"pc_{x}_{y}_h", "pcont", {"cont": [cont], "poly": [square],
+                                           "M1": [(x - cap, y - half_wire, x + cap, y + half_wire)]})
+            add(f"pc_{x}_{y}_v", "pcont", {"cont": [cont], "poly": [square],
+                                           "M1": [(x - half_wire, y - cap, x + half_wire, y + cap)]})
+    for left, right in zip(pxs, pxs[1:]):
+        for y in levels:
+            add(f"poh_{left}_{y}", "pedge", {"poly": [(left - half_poly, y - half_poly, right + half_poly, y + half_poly)]})
 
     # via landings of the block router's grid, for each choice of cell offset
     pitch_x = nm(template.pin_grid[0])
@@ -241,17 +286,15 @@ def build_grid(topology, placement, frame, columns):
     side = via // 2 + nm(frame.rules["V1_c"])
     end = via // 2 + nm(frame.rules["V1_c1"])
     margin = nm(template.margins["Metal1"])
-    pitch_y = nm(template.pin_grid[1])
-    rows = [y for y in range(0, frame.height, pitch_y) if tracks[0] - pitch_y // 2 <= y <= tracks[-1] + pitch_y // 2]
     for index, offset in enumerate(offsets):
         for i in range(0, width // pitch_x + 1):
             xg = i * pitch_x - offset
             if xg - side < margin - offset or xg + side > width - offset - margin:
                 continue
-            for t in rows:
-                add(f"via_{index}_{i}_{t}_h", "landing", {"M1": [(xg - end, t - side, xg + end, t + side)]},
+            for y in frame.via_rows:
+                add(f"via_{index}_{i}_{y}_h", "landing", {"M1": [(xg - end, y - side, xg + end, y + side)]},
                     offsets=(index,))
-                add(f"via_{index}_{i}_{t}_v", "landing", {"M1": [(xg - side, t - end, xg + side, t + end)]},
+                add(f"via_{index}_{i}_{y}_v", "landing", {"M1": [(xg - side, y - end, xg + side, y + end)]},
                     offsets=(index,))
 
     # shapes past the margins only where some cell offset keeps them in
@@ -272,19 +315,31 @@ def build_grid(topology, placement, frame, columns):
             continue
         element.offsets = tuple(allowed) if len(allowed) < len(offsets) else None
         kept.append(element)
-    elements = kept
+    names = {id(e): i for i, e in enumerate(elements)}
+    renumber = {names[id(e)]: i for i, e in enumerate(kept)}
+    for terminal in terminals:
+        terminal.contacts = tuple(renumber[i] for i in terminal.contacts)
 
-    grid = Grid(topology, placement, frame, count, width, offsets, elements, activ, devices,
-                tuple(topology.inputs) + tuple(topology.outputs),
+    grid = Grid(topology, placement, frame, halves, width, offsets, kept, activ, devices,
+                tuple(topology.inputs) + tuple(topology.outputs), terminals,
                 placement_text=placement.describe(columns))
     _prune(grid, rules)
     _relate(grid, rules)
+
+    # the diffusion joins the contacts of a terminal, so each terminal is one virtual element
+    for terminal in grid.terminals:
+        terminal.element = len(grid.elements)
+        grid.elements.append(Element(f"term_{terminal.strip}{terminal.x}", "terminal", {}, terminal.net))
+        grid.touch += [(i, terminal.element) for i in terminal.contacts]
+    grid.touch = sorted(set(grid.touch))
     return grid
 
 
 def _prune(grid, rules):
+    """drop free poly too near the diffusion and poly contacts too near it for Cnt_e"""
     kept = []
-    for element in grid.elements:
+    index = {}
+    for i, element in enumerate(grid.elements):
         if element.net is None:
             poly = element.shapes.get("poly", [])
             if any(box_distance(p, a) < rules["Gat_d"] for p in poly for a in grid.activ):
@@ -292,13 +347,18 @@ def _prune(grid, rules):
             if element.kind == "pcont" and any(
                     box_distance(c, a) < rules["Cnt_e"] for c in element.shapes["cont"] for a in grid.activ):
                 continue
+        index[i] = len(kept)
         kept.append(element)
     grid.elements = kept
+    for terminal in grid.terminals:
+        terminal.contacts = tuple(index[i] for i in terminal.contacts)
 
 
-def _spacing(layer, box_a, box_b, rules):
+def _spacing(layer, box_a, box_b, rules, rail):
     if layer == "M1":
-        # wide metal beside a long parallel run needs the larger space
+        # a wire beside a rail may run on past M1_e_cr once merged with its neighbours
+        if rail:
+            return rules["M1_e"], "M1_e"
         wide = max(min(b[2] - b[0], b[3] - b[1]) for b in (box_a, box_b)) > rules["M1_e_w"]
         run = max(min(box_a[2], box_b[2]) - max(box_a[0], box_b[0]),
                   min(box_a[3], box_b[3]) - max(box_a[1], box_b[1]))
@@ -319,28 +379,42 @@ def _relate(grid, rules):
                        max(b[2] for b in boxes), max(b[3] for b in boxes)))
     reach = max(rules["M1_e"], rules["Gat_b"], rules["Cnt_b"])
     order = sorted(range(len(elements)), key=lambda i: bounds[i][0])
+    rails = [i for i, e in enumerate(elements) if e.kind == "rail"]
     touch = set()
+    joined = set()
     close = {}
+
+    def compare(i, j):
+        a, b = elements[i], elements[j]
+        if a.offsets is not None and b.offsets is not None and not set(a.offsets) & set(b.offsets):
+            return
+        rail = a.kind == "rail" or b.kind == "rail"
+        for layer in ("M1", "poly", "cont"):
+            if layer not in a.shapes or layer not in b.shapes:
+                continue
+            for box_a in a.shapes[layer]:
+                for box_b in b.shapes[layer]:
+                    space, rule = _spacing(layer, box_a, box_b, rules, rail)
+                    if touching(box_a, box_b):
+                        touch.add((min(i, j), max(i, j)))
+                        joined.add((min(i, j), max(i, j), layer))
+                    elif box_distance(box_a, box_b) < space:
+                        key = (min(i, j), max(i, j), layer)
+                        close.setdefault(key, (rule, []))[1].append(gap_box(box_a, box_b))
+
     for position, i in enumerate(order):
+        if i in rails:
+            continue
         for j in order[position + 1:]:
             if bounds[j][0] > bounds[i][2] + reach:
                 break
-            if box_distance(bounds[i], bounds[j]) >= reach:
+            if j in rails or box_distance(bounds[i], bounds[j]) >= reach:
                 continue
-            a, b = elements[i], elements[j]
-            if a.offsets is not None and b.offsets is not None and not set(a.offsets) & set(b.offsets):
-                continue
-            for layer in ("M1", "poly", "cont"):
-                if layer not in a.shapes or layer not in b.shapes:
-                    continue
-                for box_a in a.shapes[layer]:
-                    for box_b in b.shapes[layer]:
-                        space, rule = _spacing(layer, box_a, box_b, rules)
-                        if touching(box_a, box_b):
-                            touch.add((min(i, j), max(i, j)))
-                        elif box_distance(box_a, box_b) < space:
-                            key = (min(i, j), max(i, j), layer)
-                            close.setdefault(key, (rule, []))[1].append(gap_box(box_a, box_b))
+            compare(i, j)
+    for r in rails:
+        for i in range(len(elements)):
+            if i != r and box_distance(bounds[i], bounds[r]) < reach:
+                compare(i, r)
     grid.touch = sorted(touch)
     meets = {}
     for i, j in touch:
@@ -348,7 +422,8 @@ def _relate(grid, rules):
         meets.setdefault(j, set()).add(i)
     fills = []
     for (i, j, layer), (rule, gaps) in sorted(close.items()):
-        if (i, j) in touch:
+        # shapes joined on one layer may still break a rule on another, contacts above all
+        if (i, j, layer) in joined:
             continue
         candidates = []
         # a fill covers the gap, so it meets both shapes
@@ -372,11 +447,11 @@ def _candidates(grid):
         neighbours[i].add(j)
         neighbours[j].add(i)
     signal_ports = [p for p in grid.ports if p not in SUPPLIES]
-    # a net stays within two half columns of its fixed shapes
+    # a net stays within two half pitches of its fixed shapes
     reach = 2 * grid.frame.half_pitch
     spans = {}
     for element in grid.elements:
-        if element.net and element.kind != "rail":
+        if element.net and element.kind not in ("rail", "terminal"):
             boxes = [b for shapes in element.shapes.values() for b in shapes]
             low, high = spans.get(element.net, (10**9, -10**9))
             spans[element.net] = (min(low, min(b[0] for b in boxes) - reach),
@@ -385,7 +460,8 @@ def _candidates(grid):
         if element.net:
             element.candidates = (element.net,)
             continue
-        fixed = {grid.elements[j].net for j in neighbours[i] if grid.elements[j].net}
+        fixed = {grid.elements[j].net for j in neighbours[i]
+                 if grid.elements[j].net and grid.elements[j].kind in ("gate", "rail")}
         if len(fixed) > 1:
             element.candidates = ()
         elif fixed:
@@ -397,387 +473,279 @@ def _candidates(grid):
                                        or spans[n][0] <= middle <= spans[n][1])
         if element.kind == "landing":
             element.candidates = tuple(n for n in element.candidates if n in signal_ports)
+        if element.kind == "stub":
+            supply = element.name.rsplit("_", 1)[1]
+            element.candidates = tuple(n for n in element.candidates if n == supply)
     return nets, neighbours
 
 
-def _pieces(grid):
-    """what each net must join: diffusion stacks, and gates grouped by column"""
-    pieces = {}
-    gates = {}
+def _roots(grid):
+    """one element of each net that is always drawn: a rail, a gate, or a kept terminal"""
+    roots = {}
     for i, element in enumerate(grid.elements):
-        if element.kind == "stack":
-            k = 2 * int(element.name[6:])
-            kind = element.name[5]
-            supply = element.net in SUPPLIES
-            pieces.setdefault(element.net, []).append(("supply" if supply else "stack", k, kind, (i,)))
-        elif element.kind == "gate":
-            k = 2 * int(element.name[6:]) + 1
-            gates.setdefault((element.net, k), []).append((element.name[5], i))
-    for (net, k), found in sorted(gates.items()):
-        kinds = "".join(sorted(kind for kind, _ in found))
-        pieces.setdefault(net, []).append(("gate", k, kinds, tuple(i for _, i in found)))
-    return pieces
+        if element.kind == "rail":
+            roots[element.net] = i
+    for i, element in enumerate(grid.elements):
+        if element.kind == "gate":
+            roots.setdefault(element.net, i)
+    for terminal in grid.terminals:
+        roots.setdefault(terminal.net, terminal.element)
+    return roots
 
 
-class _Paths:
-    def __init__(self, grid):
-        self.index = {e.name: i for i, e in enumerate(grid.elements)}
-        self.frame = grid.frame
-        self.tracks = grid.frame.tracks
-        self.levels = grid.frame.poly_levels
-
-    def names(self, names):
-        found = [self.index.get(n) for n in names]
-        return None if None in found else found
-
-    def vertical(self, k, a, b):
-        low, high = sorted((a, b))
-        steps = [t for t in self.tracks if low <= t <= high]
-        return [f"m1_{k}_{t}" for t in steps] + [f"m1v_{k}_{t}" for t in steps[:-1]]
-
-    def horizontal(self, t, a, b):
-        return [f"m1_{k}_{t}" for k in range(a, b + 1)] + [f"m1h_{k}_{t}" for k in range(a, b)]
-
-    def lane(self, y, a, b):
-        a, b = sorted((a, b))
-        return [f"po_{k}_{y}" for k in range(a, b + 1)] + [f"poh_{k}_{y}" for k in range(a, b)]
-
-    def poly_vertical(self, k, a, b):
-        low, high = sorted((a, b))
-        steps = [y for y in self.levels if low <= y <= high]
-        return [f"po_{k}_{y}" for y in steps] + [f"pov_{k}_{y}" for y in steps[:-1]]
-
-    def gate_poly(self, g, kinds):
-        row = self.frame.contact_row
-        low, high = self.levels[0], self.levels[-1]
-        names = [f"po_{g}_{row}"]
-        if "n" in kinds and low != row:
-            names += [f"po_{g}_{low}"] + [f"pov_{g}_{y}" for y in self.levels if low <= y < row]
-        if "p" in kinds and high != row:
-            names += [f"po_{g}_{high}"] + [f"pov_{g}_{y}" for y in self.levels if row <= y < high]
-        return names
+def _or(terms):
+    terms = [t for t in terms if t != "false"]
+    if "true" in terms:
+        return "true"
+    if not terms:
+        return "false"
+    return terms[0] if len(terms) == 1 else f"(or {' '.join(terms)})"
 
 
-def _branches(grid, paths, net, piece, track):
-    """(column the trunk must reach, element names) for each way a piece can meet a trunk"""
-    kind, k, strip, fixed = piece
-    frame = grid.frame
-    out = []
-    if kind == "stack":
-        nearest = _stack_track(grid, piece, track)
-        out.append((k, paths.vertical(k, nearest, track)))
-        out += _jogs(grid, paths, k, nearest, track)
-        return out
-    row = frame.contact_row
-    poly = paths.gate_poly(k, strip)
-    for column, reach in ((k - 1, "r"), (k, "c"), (k + 1, "l")):
-        if column < 0 or column > 2 * grid.slots:
-            continue
-        link = [] if column == k else [f"poh_{min(k, column)}_{row}", f"po_{column}_{row}"]
-        for orient in "hv":
-            head = poly + link + [f"pc_{column}_{reach}{orient}"]
-            out.append((column, head + paths.vertical(column, row, track)))
-            out += [(end, head + names) for end, names in _jogs(grid, paths, column, row, track)]
-    # a gate of one strip may run along its lane to a contact two columns away
-    if len(strip) == 1:
-        lane = frame.poly_levels[0] if strip == "n" else frame.poly_levels[-1]
-        for column in (k - 2, k - 1, k + 1, k + 2):
-            if column < 0 or column > 2 * grid.slots or lane == row:
-                continue
-            detour = paths.lane(lane, k, column) + paths.poly_vertical(column, lane, row)
-            for orient in "hv":
-                out.append((column, detour + [f"pc_{column}_c{orient}"] + paths.vertical(column, row, track)))
-    return out
+def _and(terms):
+    terms = [t for t in terms if t != "true"]
+    if "false" in terms:
+        return "false"
+    if not terms:
+        return "true"
+    return terms[0] if len(terms) == 1 else f"(and {' '.join(terms)})"
 
 
-def _joined(members, neighbours):
-    start = next(iter(members))
-    seen = {start}
-    stack = [start]
-    while stack:
-        i = stack.pop()
-        for j in neighbours[i]:
-            if j in members and j not in seen:
-                seen.add(j)
-                stack.append(j)
-    return len(seen) == len(members)
+def _not(term):
+    return {"true": "false", "false": "true"}.get(term, f"(not {term})")
 
 
-def _jogs(grid, paths, k, start, track):
-    """up or down to a jog track, across one or two columns, then on to the trunk"""
-    out = []
-    for jog in grid.frame.tracks:
-        for step in (-2, -1, 1, 2):
-            end = k + step
-            if end < -1 or end > 2 * grid.slots + 1:
-                continue
-            out.append((end, paths.vertical(k, start, jog) + paths.horizontal(jog, min(k, end), max(k, end))
-                        + paths.vertical(end, jog, track)))
-    return out
+def _implies(premise, conclusion):
+    return _or([_not(premise), conclusion])
 
 
-def _poly_branches(grid, paths, piece, lane):
-    """(column the lane must reach, element names) for a piece that meets a poly trunk"""
-    kind, k, strip, fixed = piece
-    frame = grid.frame
-    row = frame.contact_row
-    low, high = frame.poly_levels[0], frame.poly_levels[-1]
-    if kind == "gate":
-        own = [y for y, s in ((low, "n"), (high, "p")) if s in strip]
-        names = [f"po_{k}_{lane}"] + paths.poly_vertical(k, min(own + [lane]), max(own + [lane]))
-        return [(k, names)]
-    # a stack climbs to the contact row, and a poly contact drops to the lane
-    out = []
-    for end, metal in [(k, paths.vertical(k, _stack_track(grid, piece, row), row))] + \
-            _jogs(grid, paths, k, _stack_track(grid, piece, row), row):
-        if end < 0 or end > 2 * grid.slots:
-            continue
-        for orient in "hv":
-            out.append((end, metal + [f"pc_{end}_c{orient}"] + paths.poly_vertical(end, row, lane)))
-    return out
+class _Text:
+    """constraints written as SMT-LIB for z3 to parse, which is far quicker than building them
+    one call at a time through the Python API"""
+
+    def __init__(self, solver):
+        self.solver = solver
+        self.lines = []
+        self.names = set()
+        self.declared = set()
+        self.groups = {}
+
+    def var(self, name):
+        self.names.add(name)
+        return f"|{name}|"
+
+    def add(self, term):
+        self.lines.append(f"(assert {term})")
+
+    def track(self, group, term):
+        if group not in self.groups:
+            self.groups[group] = z3.Bool(f"track:{group}")
+        self.add(_implies(self.var(f"track:{group}"), term))
+
+    def flush(self):
+        if not self.lines:
+            return
+        # the solver keeps what earlier texts declared
+        fresh = sorted(self.names - self.declared)
+        text = "".join(f"(declare-const |{n}| Bool)\n" for n in fresh) + "\n".join(self.lines)
+        self.solver.from_string(text)
+        self.declared |= self.names
+        self.lines = []
+        self.names = set()
 
 
-def _stack_track(grid, piece, toward):
-    """the track met by a diffusion strap that lies nearest to a given height"""
-    element = grid.elements[piece[3][0]]
-    top = max(b[3] for b in element.shapes["M1"])
-    bottom = min(b[1] for b in element.shapes["M1"])
-    half = nm(grid.frame.rules["M1_a"]) // 2
-    covered = [t for t in grid.frame.tracks if bottom - half <= t <= top + half]
-    return min(covered, key=lambda c: abs(c - toward))
-
-
-def _links(grid, paths, own):
-    """lane segments that join neighbouring gates of one net in poly"""
-    gates = sorted((p for p in own if p[0] == "gate"), key=lambda p: p[1])
-    links = []
-    for left, right in zip(gates, gates[1:]):
-        found = []
-        for kind, lane in (("n", grid.frame.poly_levels[0]), ("p", grid.frame.poly_levels[-1])):
-            if kind in left[2] and kind in right[2] and lane != grid.frame.contact_row:
-                found.append(paths.lane(lane, left[1], right[1]))
-        links.append((left, right, found))
-    return gates, links
-
-
-def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, reach=3):
+def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
     started = time.perf_counter()
     nets, neighbours = _candidates(grid)
     elements = grid.elements
     for port in grid.ports:
         if port not in nets:
             raise RouteError(f"{grid.topology.name}: port {port} has no terminal in the layout", ("ports",))
-    pieces = _pieces(grid)
-    paths = _Paths(grid)
     signal_ports = [p for p in grid.ports if p not in SUPPLIES]
 
     z3.set_param("smt.random_seed", SEED)
     z3.set_param("sat.random_seed", SEED)
-    solver = z3.Solver()
+    # shapes start out absent, so that a model holds little beyond what its cuts ask for
+    z3.set_param("sat.phase", "always_false")
+    solver = z3.SolverFor("QF_FD")
     solver.set("rlimit", resource_limit)
-    groups = {}
+    text = _Text(solver)
+    track = text.track
 
-    def track(name, constraint):
-        if name not in groups:
-            groups[name] = z3.Bool(f"track:{name}")
-        solver.add(z3.Implies(groups[name], constraint))
-
-    # each net: one trunk along a track, and one branch from every piece to it
-    holders = {}
-    count = 0
-
-    def option(net, indices):
-        nonlocal count
-        if indices is None or any(net not in elements[i].candidates for i in indices):
-            return None
-        count += 1
-        var = z3.Bool(f"option_{count}")
-        for i in indices:
-            holders.setdefault((i, net), []).append(var)
-        return var
-
-    last = 2 * grid.slots
-    for net in nets:
-        if net in SUPPLIES:
-            for kind, k, strip, fixed in pieces.get(net, []):
-                var = option(net, paths.names([f"m1s_{k}_{net}"]))
-                track(f"branch:{net}", var if var is not None else z3.BoolVal(False))
-            continue
-        own = pieces.get(net, [])
-        if len(own) < 2 and net not in signal_ports:
-            continue
-        columns = [p[1] for p in own]
-        low, high = max(-1, min(columns) - reach), min(last + 1, max(columns) + reach)
-        trunks = {}
-        for t in grid.frame.tracks:
-            for a in range(low, high + 1):
-                for b in range(a, high + 1):
-                    var = option(net, paths.names(paths.horizontal(t, a, b)))
-                    if var is not None:
-                        trunks["m1", t, a, b] = var
-        # a net that reaches a gate may run along a poly lane instead, under the metal of others
-        lanes = list(grid.frame.poly_levels)
-        if any(p[0] == "gate" for p in own):
-            for y in lanes:
-                for a in range(max(0, low), min(last, high) + 1):
-                    for b in range(a + 1, min(last, high) + 1):
-                        var = option(net, paths.names(paths.lane(y, a, b)))
-                        if var is not None:
-                            trunks["poly", y, a, b] = var
-        track(f"trunk:{net}", z3.PbEq([(v, 1) for v in trunks.values()], 1) if trunks else z3.BoolVal(False))
-        gates, links = _links(grid, paths, own)
-        reached = {}
-        for piece in own:
-            choices = []
-            ways = [("m1", t, column, names) for t in grid.frame.tracks
-                    for column, names in _branches(grid, paths, net, piece, t)]
-            if any(key[0] == "poly" for key in trunks):
-                ways += [("poly", y, column, names) for y in lanes
-                         for column, names in _poly_branches(grid, paths, piece, y)]
-            for kind, level, column, names in ways:
-                found = paths.names(names)
-                if found is None or not found and len(piece[3]) > 1:
-                    continue
-                if not _joined(set(found) | set(piece[3]), neighbours):
-                    continue
-                var = option(net, found)
-                if var is None:
-                    continue
-                reaching = [v for (kk, tt, a, b), v in trunks.items() if kk == kind and tt == level and a <= column <= b]
-                track(f"branch:{net}", z3.Implies(var, z3.Or(reaching) if reaching else False))
-                choices.append(var)
-            reached[piece] = z3.Or(choices) if choices else z3.BoolVal(False)
-            track(f"branch:{net}", z3.AtMost(*choices, 1) if len(choices) > 1 else z3.BoolVal(True))
-            if piece[0] != "gate":
-                track(f"branch:{net}", reached[piece])
-        # gates joined in poly need one branch between them
-        joined = []
-        for left, right, found in links:
-            variants = []
-            for names in found:
-                indices = paths.names(names)
-                if indices is not None and _joined(set(indices) | set(left[3]) | set(right[3]), neighbours):
-                    variants.append(option(net, indices))
-            variants = [v for v in variants if v is not None]
-            joined.append(z3.Or(variants) if variants else z3.BoolVal(False))
-            if len(variants) > 1:
-                track(f"branch:{net}", z3.AtMost(*variants, 1))
-        for first in range(len(gates)):
-            for final in range(first, len(gates)):
-                group = [joined[i] for i in range(first, final)]
-                edges = ([z3.Not(joined[first - 1])] if first > 0 else []) + \
-                        ([z3.Not(joined[final])] if final < len(gates) - 1 else [])
-                track(f"branch:{net}", z3.Implies(z3.And(group + edges),
-                                                  z3.Or([reached[gates[i]] for i in range(first, final + 1)])))
-
-    # one literal for each shape and net, defined by the options that hold it
+    # one literal for each shape and each net it may carry
     on = {}
-    for (i, net), holding in sorted(holders.items(), key=lambda item: item[0]):
-        var = z3.Bool(f"on_{i}_{net}")
-        solver.add(var == z3.Or(holding))
-        on[i, net] = var
     for i, element in enumerate(elements):
-        if element.net:
-            on[i, element.net] = z3.BoolVal(True)
-
-    # via landings on the pins
-    for i, element in enumerate(elements):
-        if element.kind != "landing":
+        if element.net and element.kind not in OPTIONAL:
+            on[i, element.net] = "true"
             continue
         for net in element.candidates:
-            touching = [j for j in neighbours[i] if (j, net) in on]
-            if touching:
-                var = z3.Bool(f"on_{i}_{net}")
-                on[i, net] = var
-                track(f"pins:{net}", z3.Implies(var, z3.Or([on[j, net] for j in touching])))
+            on[i, net] = text.var(f"on_{i}_{net}")
+    fixed = {key for key, var in on.items() if var == "true"}
 
     used = []
     for i, element in enumerate(elements):
-        nets_here = [n for n in element.candidates if (i, n) in on]
-        if element.net:
-            used.append(z3.BoolVal(True))
-        elif nets_here:
-            var = z3.Bool(f"used_{i}")
-            solver.add(var == z3.Or([on[i, n] for n in nets_here]))
+        here = [on[i, n] for n in element.candidates if (i, n) in on]
+        if element.net and element.kind not in OPTIONAL:
+            used.append("true")
+        elif len(here) == 1:
+            used.append(here[0])
+        elif here:
+            var = text.var(f"used_{i}")
+            text.add(f"(= {var} {_or(here)})")
             used.append(var)
+            track("exclusive", f"((_ at-most 1) {' '.join(here)})")
         else:
-            used.append(z3.BoolVal(False))
-        if len(nets_here) > 1:
-            track("exclusive", z3.AtMost(*[on[i, n] for n in nets_here], 1))
+            used.append("false")
+
+    # diffusion contacts are optional, but each terminal keeps one, and the last stage's outputs all
+    for terminal in grid.terminals:
+        drawn = [used[i] for i in terminal.contacts]
+        track(f"contacts:{terminal.net}", _and(drawn) if terminal.every else _or(drawn))
 
     # touching shapes carry one net
     for i, j in grid.touch:
-        for net in elements[i].candidates:
-            if (i, net) not in on:
-                continue
-            if (j, net) in on:
-                track("short", z3.Implies(z3.And(on[i, net], used[j]), on[j, net]))
-            else:
-                track("short", z3.Not(z3.And(on[i, net], used[j])))
+        for a, b in ((i, j), (j, i)):
+            for net in elements[a].candidates:
+                if (a, net) not in on or used[b] == "false":
+                    continue
+                if (b, net) in on:
+                    if on[b, net] != "true":
+                        track("short", _or([_not(on[a, net]), _not(used[b]), on[b, net]]))
+                else:
+                    track("short", _or([_not(on[a, net]), _not(used[b])]))
 
     # shapes closer than the rule: other nets never, the same net only with the gap filled
     for i, j, rule, fills in grid.close:
-        if not fills:
-            track(f"space:{rule}", z3.Not(z3.And(used[i], used[j])))
-            continue
         for net in elements[i].candidates:
-            if (i, net) not in on:
+            if (i, net) not in on or used[j] == "false":
                 continue
-            if (j, net) not in on:
-                track(f"space:{rule}", z3.Not(z3.And(on[i, net], used[j])))
+            if (j, net) not in on or not fills:
+                track(f"space:{rule}", _or([_not(on[i, net]), _not(used[j])]))
                 continue
-            track(f"space:{rule}", z3.Implies(z3.And(on[i, net], used[j]), on[j, net]))
+            if on[j, net] != "true":
+                track(f"space:{rule}", _or([_not(on[i, net]), _not(used[j]), on[j, net]]))
             options = [on[f, net] for f in fills if (f, net) in on]
-            track(f"space:{rule}", z3.Implies(z3.And(on[i, net], on[j, net]), z3.Or(options) if options else False))
+            track(f"space:{rule}", _or([_not(on[i, net]), _not(on[j, net])] + options))
 
-    # pins reach two via landings, all of one cell offset
-    offset = [z3.Bool(f"offset_{k}") for k in range(len(grid.offsets))]
-    track("offset", z3.PbEq([(o, 1) for o in offset], 1))
+    # every drawn shape meets another of its net; whole connection is cut lazily below
+    roots = _roots(grid)
+    for (i, net), var in on.items():
+        if var == "true":
+            continue
+        partners = [on[j, net] for j in neighbours[i] if (j, net) in on]
+        track(f"connect:{net}", _implies(var, _or(partners)))
+
+    # pins reach a via landing, all of one cell offset
+    offset = [text.var(f"offset_{k}") for k in range(len(grid.offsets))]
+    track("offset", f"((_ pbeq 1 {' '.join('1' for _ in offset)}) {' '.join(offset)})"
+          if len(offset) > 1 else offset[0])
     for i, element in enumerate(elements):
-        if element.offsets is not None:
-            track("offset", z3.Implies(used[i], z3.Or([offset[o] for o in element.offsets])))
+        if element.offsets is not None and used[i] != "false":
+            track("offset", _implies(used[i], _or([offset[o] for o in element.offsets])))
     for port in signal_ports:
         # two orientations at one grid point are one landing
         points = {}
         for i, e in enumerate(elements):
             if e.kind == "landing" and (i, port) in on:
                 points.setdefault(e.name.rsplit("_", 1)[0], []).append(on[i, port])
-        reached = [z3.Or(found) for _, found in sorted(points.items())]
-        track(f"pins:{port}", z3.PbGe([(v, 1) for v in reached], PIN_LANDINGS) if reached else z3.BoolVal(False))
+        reached = []
+        for number, (_, found) in enumerate(sorted(points.items())):
+            var = text.var(f"landing_{port}_{number}")
+            text.add(f"(= {var} {_or(found)})")
+            reached.append(var)
+        track(f"pins:{port}", f"((_ at-least {PIN_LANDINGS}) {' '.join(reached)})" if reached else "false")
+    text.flush()
 
-    names = sorted(groups)
-    assumptions = [groups[n] for n in names]
+    assumptions = [text.groups[n] for n in sorted(text.groups)]
     stats = {"elements": len(elements), "touch": len(grid.touch), "close": len(grid.close),
-             "options": count, "solves": 0}
+             "literals": len(on), "solves": 0, "cuts": 0}
     least = int(round(grid.frame.rules["M1_d"] * 1e6))
     widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
+    seen = set()
+    stops = {net: set() for net in nets}
+    for i, net in fixed:
+        stops[net].add(i)
+    literal = {var: key for key, var in on.items() if var != "true"}
+
+    def cut(name, term):
+        stats["cuts"] += 1
+        track(name, term)
+        if text.groups[name] not in assumptions:
+            assumptions.append(text.groups[name])
+
+    def picked(model):
+        # pieces with neither a terminal nor a landing are left out of the drawing
+        true = {f"|{d.name()}|" for d in model.decls() if z3.is_true(model[d])}
+        chosen = fixed | {literal[v] for v in true if v in literal}
+        loose = {(i, net) for net, piece, held in _apart(chosen, neighbours, roots, fixed)
+                 if not held and not any(elements[i].kind == "landing" for i in piece) for i in piece}
+        return chosen - loose, true
+
+    hints = {}
+    sketch = _Sketch(grid, neighbours, roots, set(on), fixed)
+
+    def hint(routes):
+        for net, shapes in sorted(routes.items()):
+            name = f"hint_{stats['solves']}_{net}"
+            text.add(_implies(text.var(name), _and([on[i, net] for i in sorted(shapes)])))
+            hints[net] = z3.Bool(name)
 
     def check():
-        # metal1 pieces under the area rule, and joins under the width rules, are cut lazily
-        for _ in range(AREA_ROUNDS):
-            status = solver.check(*assumptions)
+        # pieces cut off from their root, metal1 pieces under the area rule and joins under
+        # the width rules are all cut lazily, each by a constraint that every routing meets;
+        # a sketch of each net from a quick maze routing is tried first, and dropped where it conflicts
+        for _ in range(rounds):
+            status = solver.check(*(assumptions + list(hints.values())))
             stats["solves"] += 1
+            if status == z3.unsat and hints:
+                core = {str(c) for c in solver.unsat_core()}
+                dropped = [net for net, h in hints.items() if str(h) in core]
+                if TRACE:
+                    print("drop", sorted(core), flush=True)
+                if dropped:
+                    for net in dropped:
+                        del hints[net]
+                    continue
             if status != z3.sat:
                 return status, None
             model = solver.model()
-            chosen = {i: net for (i, net), var in on.items()
-                      if z3.is_true(model.eval(var, model_completion=True))}
-            small = _small_pieces(elements, chosen, least)
-            thin = _thin_joins(elements, chosen, widths)
-            if not small and not thin:
+            chosen, _ = picked(model)
+            apart = _apart(chosen, neighbours, roots, fixed)
+            drawn = {i: net for i, net in chosen if elements[i].shapes}
+            if TRACE:
+                print("apart", [(n, len(p), h) for n, p, h in apart], flush=True)
+            small = [] if apart else _small_pieces(elements, drawn, least)
+            thin = [] if apart else _thin_joins(elements, drawn, widths)
+            if not apart and not small and not thin:
                 return status, model
+            for net, piece, held in apart:
+                # a piece that holds a terminal or a landing reaches the root across the shapes around it
+                reason = "true" if held else _or([on[i, net] for i in piece if elements[i].kind == "landing"])
+                ring = _rings(piece, net, neighbours, on, stops[net])[0]
+                key = (net, held or tuple(piece), ring)
+                if key not in seen:
+                    seen.add(key)
+                    cut(f"connect:{net}", _implies(reason, _or([on[j, net] for j in ring])))
+            loose = sorted({net for net, piece, held in apart if held and net not in hints})
+            if loose:
+                hint(sketch.run(loose, {i: net for i, net in chosen if net not in loose}))
             for net, layer, group in thin:
-                track(f"width:{net}", z3.Not(z3.And([on[i, net] for i in group])))
-                if groups[f"width:{net}"] not in assumptions:
-                    assumptions.append(groups[f"width:{net}"])
+                cut(f"width:{net}", _not(_and([on[i, net] for i in group])))
             for net, piece in small:
                 grow = sorted({j for i in piece for j in neighbours[i]
                                if j not in piece and "M1" in elements[j].shapes and (j, net) in on})
-                track(f"area:{net}", z3.Implies(z3.And([on[i, net] for i in piece]),
-                                                z3.Or([on[j, net] for j in grow]) if grow else False))
-                if groups[f"area:{net}"] not in assumptions:
-                    assumptions.append(groups[f"area:{net}"])
+                cut(f"area:{net}", _implies(_and([on[i, net] for i in piece]),
+                                            _or([on[j, net] for j in grow])))
+            text.flush()
         return z3.unknown, None
+
+    # where the sketch leaves a net unjoined, z3 gets a few rounds to prove the placement
+    # unroutable, and the placement is otherwise passed over as undecided
+    first = sketch.run(nets, {})
+    missing = [net for net in nets if net not in first]
+    rounds = PROOF_ROUNDS if missing else CUT_ROUNDS
+    hint(first)
+    text.flush()
 
     status, best = check()
     if status == z3.unsat:
@@ -786,29 +754,290 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS, reach=3):
         raise RouteError(f"{grid.topology.name}: placement {grid.placement_text} cannot be routed",
                          core, "unsat")
     if status != z3.sat:
+        if missing:
+            raise RouteError(f"{grid.topology.name}: placement {grid.placement_text} left undecided: "
+                             f"no sketch joins {', '.join(missing)}, and {rounds} rounds of cuts "
+                             f"proved nothing", ("sketch",), "unknown")
         raise RouteError(f"{grid.topology.name}: routing undecided within the resource limit "
-                         f"or {AREA_ROUNDS} rounds of area and width cuts ({solver.reason_unknown()})", (), "unknown")
+                         f"or {rounds} rounds of connection, area and width cuts "
+                         f"({solver.reason_unknown()})", (), "unknown")
 
     # fewer shapes, by a bounded number of tightening steps
-    free = [used[i] for i, e in enumerate(elements) if not e.net]
+    free = [used[i] for i, e in enumerate(elements)
+            if (not e.net or e.kind in OPTIONAL) and used[i] != "false"]
     for _ in range(shrink):
-        size = sum(1 for u in free if z3.is_true(best.eval(u, model_completion=True)))
+        chosen, true = picked(best)
+        size = sum(1 for u in free if u in true)
         solver.push()
-        solver.add(z3.PbLe([(u, 1) for u in free], size - 1))
+        text.add(f"((_ at-most {size - 1}) {' '.join(free)})")
+        text.flush()
         status, model = check()
         solver.pop()
         if status != z3.sat:
             break
         best = model
 
-    chosen = {}
-    for (i, net), var in on.items():
-        if z3.is_true(best.eval(var, model_completion=True)):
-            chosen[i] = net
-    picked = {k for k, o in enumerate(offset) if z3.is_true(best.eval(o, model_completion=True))}
+    chosen, true = picked(best)
+    nets_of = {i: net for i, net in chosen}
+    choice = [k for k, o in enumerate(offset) if o in true]
     stats["seconds"] = time.perf_counter() - started
-    stats["shapes"] = len(chosen)
-    return Routing(grid, grid.offsets[picked.pop()], chosen, stats)
+    stats["shapes"] = sum(1 for i in nets_of if elements[i].shapes)
+    return Routing(grid, grid.offsets[choice[0]], nets_of, stats)
+
+
+def _apart(chosen, neighbours, roots, fixed):
+    """(net, element indices, holds an element always drawn) of each connected piece of a net
+    that does not hold its root; where such a piece holds a terminal, the root's own piece too"""
+    found = []
+    members = {}
+    for i, net in chosen:
+        members.setdefault(net, set()).add(i)
+    for net, left in sorted(members.items()):
+        left = set(left)
+        pieces = []
+        while left:
+            start = min(left)
+            piece = {start}
+            stack = [start]
+            while stack:
+                i = stack.pop()
+                for j in neighbours[i]:
+                    if j in left and j not in piece:
+                        piece.add(j)
+                        stack.append(j)
+            left -= piece
+            pieces.append((sorted(piece), any((i, net) in fixed for i in piece)))
+        apart = [(piece, held) for piece, held in pieces if roots.get(net) not in piece]
+        if any(held for _, held in apart):
+            apart += [(piece, True) for piece, _ in pieces if roots.get(net) in piece]
+        found += [(net, piece, held) for piece, held in apart]
+    return found
+
+
+class _Sketch:
+    """a quick maze routing of the grid, net by net with rip-up, whose shapes z3 is asked to keep"""
+
+    def __init__(self, grid, neighbours, roots, allowed, fixed):
+        self.elements = grid.elements
+        self.neighbours = neighbours
+        self.roots = roots
+        self.allowed = allowed
+        self.near = {i: set() for i in range(len(grid.elements))}
+        self.fills = {}
+        for i, j, rule, fills in grid.close:
+            self.near[i].add(j)
+            self.near[j].add(i)
+            self.fills.setdefault((i, j), []).append(set(fills))
+            self.fills.setdefault((j, i), []).append(set(fills))
+        rules = grid.frame.rules
+        self.widths = {"M1": nm(rules["M1_a"]), "poly": nm(rules["Gat_a"])}
+        self.necks = {}
+        self.fixed = {i for i, net in fixed}
+        self.kept = {}
+        for i, net in fixed:
+            self.kept[i] = net
+        for terminal in grid.terminals:
+            if terminal.every:
+                self.kept.update({i: terminal.net for i in terminal.contacts})
+        self.pins = {}
+        for i, net in allowed:
+            if self.elements[i].kind == "landing":
+                self.pins.setdefault(net, set()).add(i)
+        self.signal = [p for p in grid.ports if p not in SUPPLIES]
+        self.offsets = grid.offsets
+
+    def neck(self, j, touching):
+        """whether a shape and the shapes of its net that it touches merge into a neck"""
+        key = (j, frozenset(touching))
+        if key not in self.necks:
+            found = False
+            for layer, width in self.widths.items():
+                if layer not in self.elements[j].shapes:
+                    continue
+                region = db.Region()
+                for k in (j, *touching):
+                    for box in self.elements[k].shapes.get(layer, ()):
+                        region.insert(db.Box(*box))
+                found = found or not region.merged().width_check(width).is_empty()
+            self.necks[key] = found
+        return self.necks[key]
+
+    def zone(self, shapes):
+        found = set(shapes)
+        for i in shapes:
+            found |= self.neighbours[i] | self.near[i]
+        return found
+
+    def search(self, net, tree, goals, blocked, cost):
+        """cheapest trail from a tree to a goal over shapes the net may take; a step that comes
+        near a shape of its own net brings the shape that fills the gap"""
+        own = {i for i, n in self.kept.items() if n == net}
+        best = {i: 0 for i in tree}
+        before = {i: None for i in tree}
+        brought = {}
+        queue = [(0, i) for i in sorted(tree)]
+        heapq.heapify(queue)
+        done = set()
+        while queue:
+            spent, i = heapq.heappop(queue)
+            if i in done:
+                continue
+            done.add(i)
+            trail = []
+            k = i
+            while k is not None and k not in tree:
+                trail.append(k)
+                trail += brought.get(k, ())
+                k = before[k]
+            if i in goals:
+                return trail
+            held = tree | set(trail) | own
+            for j in sorted(self.neighbours[i]):
+                if j in done or (j, net) not in self.allowed or j in blocked:
+                    continue
+                if self.elements[j].kind == "landing" and j not in goals:
+                    continue
+                fills = []
+                for k in sorted(self.near[j] & held):
+                    for options in self.fills[j, k]:
+                        if options & (held | {j} | set(fills)):
+                            continue
+                        usable = sorted(f for f in options if (f, net) in self.allowed and f not in blocked)
+                        if not usable:
+                            fills = None
+                            break
+                        fills.append(usable[0])
+                    if fills is None:
+                        break
+                # and never meets its own net in a neck under the width rule
+                if fills is None or self.neck(j, self.neighbours[j] & (held | set(fills))):
+                    continue
+                step = spent + cost(j) + sum(cost(f) for f in fills)
+                if step < best.get(j, step + 1):
+                    best[j] = step
+                    before[j] = i
+                    brought[j] = tuple(fills)
+                    heapq.heappush(queue, (step, j))
+        return None
+
+    def wire(self, net, blocked, cost):
+        own = {i for i, n in self.kept.items() if n == net}
+        pieces = []
+        left = set(own)
+        while left:
+            piece = _piece_of(min(left), left, self.neighbours)
+            left -= piece
+            pieces.append(piece)
+        tree = next(p for p in pieces if self.roots[net] in p)
+        pieces.remove(tree)
+        tree = set(tree)
+        while pieces:
+            trail = self.search(net, tree, set().union(*pieces), blocked, cost)
+            if trail is None:
+                return None
+            tree |= set(trail)
+            for piece in [p for p in pieces if p & tree]:
+                tree |= piece
+                pieces.remove(piece)
+        if net in self.signal:
+            trail = self.search(net, tree, self.pins.get(net, set()), blocked, cost)
+            if trail is None:
+                return None
+            tree |= set(trail)
+        return {i for i in tree if (i, net) in self.allowed and i not in self.fixed}
+
+    def run(self, nets, taken, rounds=SKETCH_ROUNDS):
+        """the first cell offset at which every net has shapes, or the offset that serves most"""
+        fixed_offsets = {k for i in taken for k in (self.elements[i].offsets or ())}
+        best = {}
+        for offset in range(len(self.offsets)):
+            if fixed_offsets and offset not in fixed_offsets:
+                continue
+            routes = self.negotiate(nets, taken, offset, rounds)
+            if len(routes) == len(nets):
+                return routes
+            if len(routes) > len(best):
+                best = routes
+        return best
+
+    def negotiate(self, nets, taken, offset, rounds):
+        """shapes for the nets, around the shapes taken by others, negotiated over a few rounds in
+        which shapes wanted by two nets grow dearer; only nets that end clear of all others are kept"""
+        history = {}
+        routes = {}
+        nets = sorted(nets, key=lambda n: (n not in SUPPLIES, n))
+        hard = {}
+        elsewhere = {i for i, e in enumerate(self.elements) if e.offsets is not None and offset not in e.offsets}
+        for net in nets:
+            hard[net] = self.zone({i for i, n in list(self.kept.items()) + list(taken.items()) if n != net})
+            hard[net] |= elsewhere
+        penalty = 1.0
+        for _ in range(rounds):
+            for net in nets:
+                routes.pop(net, None)
+                others = {}
+                for other, shapes in routes.items():
+                    for i in self.zone(shapes):
+                        others[i] = others.get(i, 0) + 1
+
+                def cost(j):
+                    return 1 + history.get(j, 0) + penalty * others.get(j, 0)
+
+                shapes = self.wire(net, hard[net], cost)
+                if shapes is not None:
+                    routes[net] = shapes
+            crowded = {}
+            for net, shapes in routes.items():
+                for i in self.zone(shapes):
+                    crowded.setdefault(i, set()).add(net)
+            clash = {i for i, owners in crowded.items()
+                     if len(owners) > 1 and any(i in routes[n] for n in owners)}
+            if not clash and len(routes) == len(nets):
+                return routes
+            for i in clash:
+                history[i] = history.get(i, 0) + 1
+            penalty *= PENALTY_GROWTH
+        clear = {}
+        for net, shapes in routes.items():
+            zone = self.zone(shapes)
+            if not any(zone & other for n, other in routes.items() if n != net):
+                clear[net] = shapes
+        return clear
+
+
+def _piece_of(start, members, neighbours):
+    piece = {start}
+    stack = [start]
+    while stack:
+        i = stack.pop()
+        for j in neighbours[i]:
+            if j in members and j not in piece:
+                piece.add(j)
+                stack.append(j)
+    return piece
+
+
+def _rings(piece, net, neighbours, on, stops):
+    """the shapes at each distance from a piece that may carry its net, out to the first ring
+    that holds a shape always drawn outside the piece"""
+    inside = set(piece)
+    ring = {j for i in inside for j in neighbours[i] if j not in inside and (j, net) in on}
+    rings = []
+    while True:
+        rings.append(tuple(sorted(ring)))
+        if not ring or ring & stops:
+            return rings
+        inside |= ring
+        ring = {j for i in ring for j in neighbours[i] if j not in inside and (j, net) in on}
+
+
+def track_use(routing):
+    """metal1 rows that carry a horizontal run of some net, by height in nm"""
+    rows = {}
+    for element, net in routing.used():
+        if element.name.startswith("m1h_"):
+            rows.setdefault(int(element.name.rsplit("_", 1)[1]), set()).add(net)
+    return {row: sorted(nets) for row, nets in sorted(rows.items())}
 
 
 def _merged(elements, members, layer):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R12 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
+The findings R1 to R18 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The findings R1 to R12 of the design review of the architecture are listed below
    * - R1
      - A template margin of spacing rule less the kit's smallest margin leaves a vimux cell mirrored beside itself too close: Activ 0.20 um apart (Act_b 0.21 um), poly and Metal1 0.15 um apart (0.18 um).
      - high
-     - The margin is the larger of rule less kit margin and half the rule, rounded up to 5 nm. This gives 0.105 um for Activ and 0.09 um for GatPoly and Metal1.
+     - The margin is the larger of rule less kit margin and half the rule, rounded up to 5 nm. This gives 0.09 um for GatPoly and Metal1, and 0.105 um for Activ, which R14 raises to 0.11 um.
      - tests/test_kit.py (template margins), and signoff's abutment check on every vimux pair and flip beside the kit cells named in library.abuts
    * - R2
      - Doubling the stacked devices gave vimux_ebuf_4 the output stack of sg13g2_ebufn_8, whose leakage is about 1.8 times that of sg13g2_ebufn_4, so tristate_leak would fail by design.
@@ -71,7 +71,37 @@ The findings R1 to R12 of the design review of the architecture are listed below
      - The narrowest order of vimux_mux2i_1 (one diffusion break, 7 sites) was not routed, so a placer that fixes the narrowest order first fails the cell.
      - high
      - Placement and routing iterate. A placement that z3 proves unroutable is cut from the CP-SAT model with its mirror image, up to a fixed number of tries, and the report lists every placement tried with the groups of its unsat core.
-     - tests/test_route.py::test_tries (vimux_einv_1 is routed on a later try than its first; vimux_mux2i_1 is held by library:vimux_mux2i_1)
+     - tests/test_route.py::test_refused_placements_are_cut (a stand-in router refuses three placements of a nand2, and the fourth is routed); tests/test_route.py::test_tries on the built cells; vimux_mux2i_1 is held by library:vimux_mux2i_1
+   * - R13
+     - Every placement of vimux_mux2i_1 tried at 7, 8 and 9 sites was unroutable on the old grid: each column whose PMOS and NMOS terminals are one net was a full-height Metal1 wall, two walls 0.51 um apart held no wire, each poly lane met every gate of its strip, and no track passed above or below a wall.
+     - high
+     - The router works on a lattice of optional shapes: straps of one contact up to all that fit, Metal1 rows on the tracks inside the rails, every contact row, the via rows and the contact pitch between the strips, poly lanes and three staggered contact heights, poly at every row in breaks, and wide breaks. A net may be any tree of touching shapes; connection is cut lazily and a maze-routed sketch guides z3.
+     - vimux_einv_1 is routed on the lattice and passes signoff's drc, lvs, abutment, lef, original and pex. vimux_mux2i_1 is still not routed (library:vimux_mux2i_1), and the capacity case of the 4:1 tree is held by library:router:tg_mux4_tree
+   * - R14
+     - An Activ margin of 0.105 um left a PMOS strip at the cell edge 0.175 um inside the pSD edge, against 0.18 um for pSD.c.
+     - high
+     - The Activ margin is also at least pSD.c less the pSD extension past the edge, which gives 0.11 um.
+     - tests/test_kit.py::test_activ_margin_keeps_pmos_in_psd and test_margin_implant_floor_wins (0.105 um fails); signoff's drc and abutment
+   * - R15
+     - With the NMOS contact at 0.63 um no Metal1 fits between the straps and the VSS rail, and wires reached the top and bottom tracks only at strap columns, breaks and cell ends.
+     - high
+     - NMOS contact rows climb from the strip's outer edge (0.63 and 0.97 um), so a strap that keeps only the inner contact opens the track at 0.52 um. PMOS rows hang from the outer edge, so a strap without its outer contact opens the track at 3.26 um.
+     - tests/test_route.py::test_raised_contact_opens_bottom_track and test_short_pmos_strap_opens_top_track (geometry); the router cases that use each freedom are held by library:router:freedom_cases
+   * - R16
+     - In a run A0, S/SB, M, SB/S, A1 no poly contact fits inside, M leaves only over the top tracks, and one select net is split by the lane of the other, so the output side needs two Metal1 verticals, which a one-and-a-half pitch break cannot hold.
+     - high
+     - Breaks of 1.5 and 2 pitches, two in a row at most. Where the inside node of a select pair drives a gate elsewhere, the break on that side is two pitches wide, in CP-SAT and in the enumeration alike. vimux_mux2i_1's bar is 9 sites, and 8 stays the goal.
+     - tests/test_place.py::test_tg_pair_brute_force_and_wide_break, test_wide_break_side and test_both_pairings_come; library:vimux_mux2i_1 holds the bar
+   * - R17
+     - The 4:1 tree at its least width of 15 sites has 0.06 um to spare and cannot reach its output inverter, so it needs 16 sites, and vimux_mux4_2 needs 19.
+     - high
+     - The capacity case is run at the width the placer reaches with the break rule, and its width and times are reported.
+     - tests/cases/tg_mux4_tree.toml; held by library:router:tg_mux4_tree, since CP-SAT does not prove its placement optimal within the deterministic limit
+   * - R18
+     - Each mux cell fails at its least width, and cuts of one placement and its mirror let reordered copies of a rejected placement return, so the tries of the six mux cells would take 836 to 2,584 core-s against the 1,200 core-s of the layout step.
+     - high
+     - The break rule is in the CP-SAT model, cuts cover the mirror image, and a cell starts from its committed placement (cells/CELL.place.json, written by `make placements`). Folded fingers and cuts of finger reorderings wait for the drive-4 cells.
+     - tests/test_route.py::test_first_try_is_kept_placement and test_kept_placement_fits; library:vimux_mux2_4 for fingers
 
 Second review
 -------------

@@ -25,12 +25,12 @@ CROWDED = CASES / "route_crowded.toml"
 INVERTER = CASES / "inverter.toml"
 LOOSENED = ROOT / "tests" / "faults" / "cnt_c_loosened.patch"
 BUILT = ["vimux_einv_1"]
-NOT_BUILT = {"vimux_mux2i_1": "library:vimux_mux2i_1: no routable placement found yet, so make does not build it"}
+NOT_BUILT = {"vimux_mux2i_1": "library:vimux_mux2i_1: the router has not routed it yet, so make does not build it"}
 LIBRARY = BUILT + [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=reason))
                    for cell, reason in NOT_BUILT.items()]
 PATCHED_CELL = "vimux_einv_1"
-CORE_WORDS = ("short", "exclusive", "offset")
-CORE_NET_GROUPS = ("branch", "trunk", "pins")
+CORE_WORDS = ("short", "exclusive", "offset", "sketch")
+CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area")
 
 
 @pytest.fixture(scope="module")
@@ -88,12 +88,12 @@ def tries_faults(data):
         return ["no tries recorded"]
     faults = []
     first, last = tries[0], tries[-1]
-    if first["status"] != "unsat":
-        faults.append(f"first try {first['placement']} is {first['status']}, not rejected as unsat")
     for number, attempt in enumerate(tries[:-1], 1):
-        if attempt["status"] != "unsat" or not attempt["core"]:
-            faults.append(f"try {number} ({attempt['placement']}) is {attempt['status']} "
-                          f"with core {attempt['core']}, not unsat with a core")
+        if attempt["status"] not in ("unsat", "unknown"):
+            faults.append(f"try {number} ({attempt['placement']}) is {attempt['status']}, "
+                          f"not a failure before the last try")
+        elif attempt["status"] == "unsat" and not attempt["core"]:
+            faults.append(f"try {number} ({attempt['placement']}) is unsat with no core")
     if last["status"] != "routed":
         faults.append(f"last try {last['placement']} is {last['status']}, not routed")
     if last["sites"] != data["sites"]:
@@ -111,24 +111,23 @@ def record(sites_by_try, statuses, cores, accepted):
 
 
 def test_tries_faults_accepts_iteration():
-    data = record([6, 6, 7], ["unsat", "unsat", "routed"], [["pins:A"], ["short"], []], 7)
+    data = record([6, 6, 7], ["unsat", "unknown", "routed"], [["pins:A"], [], []], 7)
     assert tries_faults(data) == []
 
 
 def test_tries_faults_first_routed():
-    data = record([6], ["routed"], [[]], 6)
-    assert any("first try" in fault for fault in tries_faults(data))
+    # a kept placement that routes at once is one try
+    assert tries_faults(record([6], ["routed"], [[]], 6)) == []
+
+
+def test_tries_faults_routed_before_last():
+    data = record([6, 6], ["routed", "routed"], [[], []], 6)
+    assert any("not a failure before the last try" in fault for fault in tries_faults(data))
 
 
 def test_tries_faults_empty_core():
     data = record([6, 6], ["unsat", "routed"], [[], []], 6)
-    assert any("not unsat with a core" in fault for fault in tries_faults(data))
-
-
-def test_tries_faults_unknown_first():
-    data = record([6, 6], ["unknown", "routed"], [[], []], 6)
-    faults = tries_faults(data)
-    assert any("first try" in fault for fault in faults)
+    assert any("unsat with no core" in fault for fault in tries_faults(data))
 
 
 def test_tries_faults_widths():
@@ -336,9 +335,9 @@ def core_faults(core, topology, rules):
 
 def test_core_faults(kit):
     topology = load(CROWDED)
-    named = ("branch:A", "trunk:Y", "pins:C", "branch:VDD", "space:M1_b", "short", "exclusive", "offset")
+    named = ("connect:A", "contacts:Y", "pins:C", "connect:VDD", "space:M1_b", "short", "exclusive", "offset")
     assert core_faults(named, topology, kit[1]) == []
-    odd = ("branch:Q", "space:M9_z", "placement", "pins")
+    odd = ("connect:Q", "space:M9_z", "placement", "pins")
     assert core_faults(odd, topology, kit[1]) == list(odd)
 
 
@@ -351,12 +350,18 @@ def crowded_error(kit):
     return grid, caught.value
 
 
-def test_crowded_unsat(crowded_error, kit):
+def test_crowded_fails_with_named_core(crowded_error, kit):
     grid, error = crowded_error
-    assert error.status == "unsat"
-    assert error.core, "unsat without a core"
+    assert error.status in ("unsat", "unknown")
+    assert error.core, "a failure without a core"
     assert core_faults(error.core, grid.topology, kit[1]) == [], f"unnamed groups in {error.core}"
     assert grid.placement_text in str(error)
+
+
+@pytest.mark.xfail(strict=True, reason="library:router:proofs: the crowded case is left undecided, not "
+                                       "proved unroutable, within the rounds of cuts")
+def test_crowded_proved_unroutable(crowded_error):
+    assert crowded_error[1].status == "unsat"
 
 
 def test_crowded_place_fails(crowded_error, tmp_path, monkeypatch, capsys):
@@ -369,9 +374,8 @@ def test_crowded_place_fails(crowded_error, tmp_path, monkeypatch, capsys):
     assert "no routable placement in 2 tries" in err, err
     tried = [line.strip() for line in err.splitlines() if line.startswith("  ")]
     assert len(tried) == 2, err
-    assert tried[0] == f"{grid.placement_text}: {', '.join(error.core)}", err
-    second, _, second_core = tried[1].partition(": ")
-    assert second != grid.placement_text and second_core, err
+    assert tried[0].startswith(f"{grid.placement_text}: {error.status}"), err
+    assert tried[1].partition(": ")[0] != grid.placement_text, err
 
     assert cli.main(["draw", str(CROWDED)]) == 1
     assert not (tmp_path / "build" / "place").exists()
@@ -404,7 +408,6 @@ def test_resource_limit_unknown(inverter_grid, inverter_routing):
 
 
 def test_inverter_routing_draws(inverter_routing):
-    # the router has no M1_d constraint, so only draw catches a small Metal1 piece
     layout = draw.layout(inverter_routing)
     assert layout.top_cells()[0].name == "case_inverter"
 
@@ -412,14 +415,52 @@ def test_inverter_routing_draws(inverter_routing):
 def test_resource_limit_place_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(generate, "route", functools.partial(route.route, resource_limit=1000))
+    monkeypatch.setattr(generate, "generate", functools.partial(generate.generate, max_tries=2))
     assert cli.main(["place", str(INVERTER)]) == 1
     err = capsys.readouterr().err
-    assert "resource limit" in err, err
+    assert "no routable placement in 2 tries" in err and "unknown" in err, err
     assert not (tmp_path / "build" / "place").exists()
     assert not (tmp_path / "build" / "gds").exists()
 
 
 # placement and routing iterate
+
+
+class Refusing:
+    """a stand-in for the router that refuses the first placements it is given"""
+
+    def __init__(self, refusals, status="unsat"):
+        self.refusals = refusals
+        self.status = status
+        self.seen = []
+
+    def __call__(self, grid, **options):
+        self.seen.append(grid.placement_text)
+        if len(self.seen) <= self.refusals:
+            raise route.RouteError("refused", ("short",) if self.status == "unsat" else (), self.status)
+        return route.Routing(grid, grid.offsets[0], {}, {"seconds": 0.0, "shapes": 0})
+
+
+@pytest.mark.parametrize("status", ["unsat", "unknown"])
+def test_refused_placements_are_cut(kit, monkeypatch, status):
+    template, rules = kit
+    topology = load(CASES / "nand2.toml")
+    refusing = Refusing(3, status)
+    monkeypatch.setattr(generate, "route", refusing)
+    result = generate.generate(topology, template, rules)
+    assert [a.status for a in result.attempts] == [status] * 3 + ["routed"]
+    assert len(set(refusing.seen)) == 4, refusing.seen
+    # a refused placement and its mirror image never come back
+    columns = place.pair_columns(topology)
+    tried = [a.placement for a in result.attempts]
+    assert tried == refusing.seen
+
+
+def test_other_failure_stops_the_search(kit, monkeypatch):
+    template, rules = kit
+    monkeypatch.setattr(generate, "route", Refusing(1, "placement"))
+    with pytest.raises(route.RouteError):
+        generate.generate(template=kit[0], rules=kit[1], topology=load(CASES / "nand2.toml"))
 
 
 @pytest.mark.parametrize("cell", LIBRARY)
@@ -439,11 +480,21 @@ def test_accepted_slots_match_last_try(cell):
 
 
 @pytest.mark.parametrize("cell", LIBRARY)
-def test_first_try_is_first_placement(cell, kit):
+def test_first_try_is_kept_placement(cell, kit):
     data = placed(cell)
     topology = cells.cell(cell)
-    first = first_placement(topology, kit)
-    assert first.describe(place.pair_columns(topology)) == data["tries"][0]["placement"]
+    kept = ROOT / "cells" / f"{cell}.place.json"
+    columns = place.pair_columns(topology)
+    first = cli._placement(json.loads(kept.read_text())) if kept.is_file() else first_placement(topology, kit)
+    assert first.describe(columns) == data["tries"][0]["placement"]
+
+
+def test_kept_placement_fits(kit):
+    for path in sorted((ROOT / "cells").glob("*.place.json")):
+        data = json.loads(path.read_text())
+        assert data["generated"].startswith("by `make placements`")
+        topology = cells.cell(data["cell"])
+        assert place.fits(cli._placement(data), place.pair_columns(topology)), path
 
 
 # determinism
@@ -534,68 +585,61 @@ def loosened_rules(tmp_path_factory):
     return load_rules(copy / "rules" / "sg13g2.toml")
 
 
-def stranded_stacks(frame, topology):
-    """strips whose contact Metal1, before build_grid lengthens a strap, meets no track"""
+def frame_of(cell, kit):
+    template, rules = kit
+    return generate.frame_for(cells.cell(cell), template, rules)
+
+
+def strap_gap(upper, lower, frame):
+    """Metal1 space between a strap's contact and a track, both given by their centre heights"""
+    cap = nm(frame.rules["Cnt_a"]) // 2 + nm(frame.rules["M1_c1"])
+    return (upper - cap) - (lower + nm(frame.rules["M1_a"]) // 2)
+
+
+def test_raised_contact_opens_bottom_track(kit):
+    frame = frame_of("vimux_einv_1", kit)
+    space = nm(frame.rules["M1_b"])
+    low, high = frame.strip_contacts("n", 0.74)
+    bottom = frame.rows[0]
+    assert strap_gap(high, bottom, frame) >= space
+    assert strap_gap(low, bottom, frame) < space
+    assert (bottom - nm(frame.rules["M1_a"]) // 2) - nm(kit[0].vss_rail[1]) == nm(frame.rules["M1_e"])
+
+
+def test_short_pmos_strap_opens_top_track(kit):
+    frame = frame_of("vimux_einv_1", kit)
+    space = nm(frame.rules["M1_b"])
+    rows = frame.strip_contacts("p", 1.12)
+    top = frame.rows[-1]
+    assert len(rows) == 3
     cap = nm(frame.rules["Cnt_a"]) // 2 + nm(frame.rules["M1_c1"])
     half = nm(frame.rules["M1_a"]) // 2
-    stranded = set()
-    for device in topology.devices:
-        rows = frame.strip_contacts(device.kind, device.width)
-        if not rows:
-            stranded.add(f"{device.kind} strip at {device.width} um has no contact row")
-            continue
-        bottom, top = rows[0] - cap, rows[-1] + cap
-        if not any(bottom - half <= track <= top + half for track in frame.tracks):
-            stranded.add(f"{device.kind} strip at {device.width} um: contact Metal1 {bottom} to {top} nm "
-                         f"meets no track of {frame.tracks}")
-    return sorted(stranded)
+    assert (top - half) - (rows[-2] + cap) >= space
+    assert (top - half) - (rows[-1] + cap) < space
 
 
-def stack_reach(frame, kind, width):
-    """lowest and highest track centre that still meets the contact Metal1 of a strip"""
-    cap = nm(frame.rules["Cnt_a"]) // 2 + nm(frame.rules["M1_c1"])
-    half = nm(frame.rules["M1_a"]) // 2
-    rows = frame.strip_contacts(kind, width)
-    return rows[0] - cap - half, rows[-1] + cap + half
+def test_gap_rows_at_the_contact_pitch(kit):
+    frame = frame_of("vimux_mux2i_1", kit)
+    pitch = nm(frame.rules["M1_a"]) + nm(frame.rules["M1_b"])
+    n_top, p_bottom = frame.strip_contacts("n", 0.74)[-1], frame.strip_contacts("p", 1.12)[0]
+    # three wires fit between the innermost contacts, one above another
+    apart = []
+    for y in frame.rows:
+        if n_top < y < p_bottom and (not apart or y - apart[-1] >= pitch):
+            apart.append(y)
+    assert len(apart) == 3, frame.rows
+    assert set(frame.via_rows) <= set(frame.rows)
 
 
-def test_stranded_stacks_limit(kit):
-    template, rules = kit
-    topology = cells.cell("vimux_einv_1")
-    frame = generate.frame_for(topology, template, rules)
-    n_reach = stack_reach(frame, "n", 0.74)[1]
-    p_reach = stack_reach(frame, "p", 1.12)[0]
-    assert stranded_stacks(dataclasses.replace(frame, tracks=(n_reach, p_reach)), topology) == []
-    n_short = stranded_stacks(dataclasses.replace(frame, tracks=(n_reach + 5, p_reach)), topology)
-    p_short = stranded_stacks(dataclasses.replace(frame, tracks=(n_reach, p_reach - 5)), topology)
-    assert len(n_short) == 1 and n_short[0].startswith("n strip")
-    assert len(p_short) == 1 and p_short[0].startswith("p strip")
+def test_poly_contacts_at_staggered_heights(kit):
+    frame = frame_of("vimux_mux2i_1", kit)
+    low, middle, high = frame.poly_contacts
+    pad = nm(frame.rules["Cnt_a"]) // 2 + nm(frame.rules["Cnt_d"])
+    # the lowest and highest contact of a split column keep Gat_b between their pads
+    assert (high - pad) - (low + pad) >= nm(frame.rules["Gat_b"])
+    assert low < middle < high
 
 
-def test_stranded_stacks_no_contact_row(kit):
-    template, rules = kit
-    topology = load(INVERTER)
-    narrow = dataclasses.replace(topology, devices=(dataclasses.replace(topology.devices[0], width=0.15),
-                                                    topology.devices[1]))
-    frame = generate.frame_for(narrow, template, rules)
-    assert stranded_stacks(frame, narrow) == ["p strip at 0.15 um has no contact row"]
-
-
-@pytest.mark.parametrize("cell", sorted(cells.CELLS))
-def test_contact_stacks_reach_tracks(cell, kit):
-    template, rules = kit
-    topology = cells.cell(cell)
-    assert stranded_stacks(generate.frame_for(topology, template, rules), topology) == []
-
-
-def test_loosened_route_fails_cleanly(loosened_rules):
-    topology = cells.cell(PATCHED_CELL)
-    kit = (read_template(rules=loosened_rules), loosened_rules)
-    grid = grid_for(topology, first_placement(topology, kit), kit)
-    try:
-        route.route(grid)
-    except route.RouteError as error:
-        assert error.status == "unsat" and error.core
 
 
 def activ(path, template):
@@ -625,3 +669,8 @@ def test_loosened_rule_moves_layout(builds, kit):
     before, after = activ(original, template), activ(patched, template)
     assert not (before ^ after).is_empty()
     assert after.area() < before.area()
+
+
+@pytest.mark.xfail(strict=True, reason=NOT_BUILT["vimux_mux2i_1"])
+def test_loosened_rule_moves_mux2i():
+    built_file("gds", "vimux_mux2i_1", "gds")

@@ -27,7 +27,7 @@ Both commands are run from the repository root.
 | rsync | refreshes signoff/vimux.limits.toml from the shared lock, outside CI |
 | signoff | sign-off of the library, whose last line is the verdict |
 
-The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI: ortools, z3-solver, klayout and pytest. `bash .ci/run` installs them into a virtual environment under HOME (or /tmp where HOME cannot be written), puts it first on PATH and then runs `make check`. The environment is kept out of the clone because signoff copies the whole project for each planted fault. The Makefile runs `python3 -m vimux` with PYTHONPATH set to the clone, so a patched copy runs its own sources.
+The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI at the versions that pyproject.toml pins (ortools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12, pytest 9.2.0), so that a new solver release cannot change a committed view. `bash .ci/run` installs exactly those into a virtual environment under HOME (or /tmp where HOME cannot be written), puts it first on PATH and then runs `make check`. The environment is kept out of the clone because signoff copies the whole project for each planted fault. The Makefile runs `python3 -m vimux` with PYTHONPATH set to the clone, so a patched copy runs its own sources.
 
 ## Data flow
 
@@ -48,13 +48,35 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | block | OpenROAD-flow-scripts | build/block/6_final.odb and 6_final.gds | later |
 | study | Yosys, OpenSTA, OpenROAD | doc/synthesis.rst | later |
 
-Placement and routing iterate. When z3 proves a placement unroutable, that placement and its mirror image are cut from the CP-SAT model and the next placement is tried, up to 30 tries, looking at wider placements after 10 failures at one width. build/reports/CELL.place.txt lists every placement tried with the names of the constraint groups in its unsat core. Where build/place/CELL.json is left from an earlier build and its columns still fit the topology, that placement is tried first, so a change that keeps the device structure (a planted fault, a new rule value) is routed again without a new search. A clean build starts from CP-SAT and gives the same cell every time.
+Placement and routing iterate. When the router rejects a placement, that placement and its mirror image are cut from the CP-SAT model and the next placement is tried, up to 30 tries, looking at wider placements after 10 failures at one width. A placement is rejected when z3 proves it unroutable (status unsat, with the groups of its core) or when the router cannot decide it within its limits (status unknown). build/reports/CELL.place.txt lists every placement tried, and describes the routing of the accepted one: its width, offset, solve counts and the Metal1 rows that carry horizontal runs. The place step writes that routing too, so the route step finds it up to date and the report describes the drawn cell.
+
+The place step tries a kept placement first: the one left in build/place/CELL.json by an earlier build, or else the committed cells/CELL.place.json, while its columns still fit the topology. A change that keeps the device structure (a planted fault, a new rule value) is then routed again without a new search, and a clean build starts from the committed placement. `make placements` writes cells/CELL.place.json from build/place/ and marks it as generated. A clean build gives the same cell every time.
 
 ## Layout template
 
-The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_stdcell by `vimux.kit`. Inside it, vimux places the NMOS strip on the substrate side from y = 0.48 um and the PMOS strip down from y = 3.30 um, the distances that pSD.j and pSD.i set from the tie implants. Between the strips there is a lower poly lane, the poly contact row at y = 1.75 um and an upper lane, and Metal1 runs on tracks at y = 0.84, 1.26, 1.75, 2.10, 2.52 and 2.94 um, which are the via rows of the block router where they fall. Contact columns step by 0.51 um. Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um); the template asks for two, and that row stays in signoff/pending.
+The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_stdcell by `vimux.kit`. Inside it, vimux places the NMOS strip on the substrate side from y = 0.48 um and the PMOS strip down from y = 3.30 um, the distances that pSD.j and pSD.i set from the tie implants. Every shape keeps an edge margin that lets it abut the tightest kit cell and a mirrored copy of itself: 0.09 um for GatPoly and Metal1 and 0.11 um for Activ, where pSD.c less the pSD extension past the cell edge (0.18 - 0.07 um) sets the margin, so that a PMOS strip at the edge stays enclosed by pSD.
 
-The router chooses, for every net, one trunk along a Metal1 track or a poly lane and one branch from each device terminal or gate to it, with jogs of up to two columns. Every shape is checked against every other by the spacing rules of rules/sg13g2.toml, and shapes of one net that come closer than the rule must be joined by a shape that fills the gap. Metal1 pieces under M1_d and joins narrower than M1_a or Gat_a are found after each solution and cut, and the solve is repeated.
+## Placer
+
+Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. Where the inside node of a select pair drives a gate elsewhere, the break on the side of that gate is two pitches wide. The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
+
+## Router
+
+The router works on a lattice of optional shapes, each of which z3 may give to one net:
+
+| shapes | where |
+| --- | --- |
+| diffusion contacts | every contact row that fits each terminal; a terminal keeps one or more, an output of the last stage keeps all |
+| Metal1 nodes and wires | every half pitch, one past each end, and the free positions inside wide breaks; rows on the tracks inside both rails, every contact row, the via rows of the block router, and tracks at the contact pitch between the strips |
+| poly nodes and wires | a lane that meets the gate ends of each strip, three contact heights between the strips, and every Metal1 row where no diffusion is near (breaks and cell ends) |
+| poly contacts | the three contact heights between the strips (0.26 um apart, so a split column takes one at the lowest and one at the highest), and the Metal1 rows in breaks |
+| via landings | the block router's grid, for each cell offset |
+
+Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
+
+Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: z3 took more than 200 s per placement of vimux_einv_1 with integer or bit-vector depths and ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d and joins under M1.a or Gat.a are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+
+Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um). The template asks for two, and that row stays in signoff/pending.
 
 ## Cells
 
@@ -64,7 +86,7 @@ The central cells must pass every check and route in the block before the rest a
 
 | cell | function | drive | nearest kit cell | drawn now |
 | --- | --- | --- | --- | --- |
-| vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | no, no routable placement found yet |
+| vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | no, not routed yet (see signoff/pending) |
 | vimux_mux2_4 | X = S ? A1 : A0 | 4 | sg13g2_mux2_2 | no |
 | vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |
@@ -88,7 +110,7 @@ Every cell that is not drawn has a row in signoff/pending.
 | path | contents |
 | --- | --- |
 | vimux/ | the Python package: kit reader, topologies, placer, router, drawing and LEF writer |
-| cells/ | hand-written CDL schematic of each cell |
+| cells/ | hand-written CDL schematic of each cell, and the generated placement of each drawn cell |
 | rules/ | rules/sg13g2.toml, generated from the kit deck, never edited |
 | scripts/ | the generator of the rule table |
 | lef/ | committed LEF abstracts, compared with build/lef/ by signoff |

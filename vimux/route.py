@@ -19,8 +19,6 @@ PROOF_ROUNDS = 30
 
 # shapes whose net is known but which the router may leave out
 OPTIONAL = ("contact",)
-WIRES = ("edge", "pedge")
-TRACE = False
 SKETCH_ROUNDS = 12
 PENALTY_GROWTH = 1.3
 
@@ -493,22 +491,21 @@ def _roots(grid):
     return roots
 
 
-def _or(terms):
-    terms = [t for t in terms if t != "false"]
-    if "true" in terms:
-        return "true"
+def _join(operator, terms, unit, zero):
+    terms = [t for t in terms if t != unit]
+    if zero in terms:
+        return zero
     if not terms:
-        return "false"
-    return terms[0] if len(terms) == 1 else f"(or {' '.join(terms)})"
+        return unit
+    return terms[0] if len(terms) == 1 else f"({operator} {' '.join(terms)})"
+
+
+def _or(terms):
+    return _join("or", terms, "false", "true")
 
 
 def _and(terms):
-    terms = [t for t in terms if t != "true"]
-    if "false" in terms:
-        return "false"
-    if not terms:
-        return "true"
-    return terms[0] if len(terms) == 1 else f"(and {' '.join(terms)})"
+    return _join("and", terms, "true", "false")
 
 
 def _not(term):
@@ -700,8 +697,6 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
             if status == z3.unsat and hints:
                 core = {str(c) for c in solver.unsat_core()}
                 dropped = [net for net, h in hints.items() if str(h) in core]
-                if TRACE:
-                    print("drop", sorted(core), flush=True)
                 if dropped:
                     for net in dropped:
                         del hints[net]
@@ -712,8 +707,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
             chosen, _ = picked(model)
             apart = _apart(chosen, neighbours, roots, fixed)
             drawn = {i: net for i, net in chosen if elements[i].shapes}
-            if TRACE:
-                print("apart", [(n, len(p), h) for n, p, h in apart], flush=True)
+
             small = [] if apart else _small_pieces(elements, drawn, least)
             thin = [] if apart else _thin_joins(elements, drawn, widths)
             if not apart and not small and not thin:

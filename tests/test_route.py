@@ -674,3 +674,19 @@ def test_loosened_rule_moves_layout(builds, kit):
 @pytest.mark.xfail(strict=True, reason=NOT_BUILT["vimux_mux2i_1"])
 def test_loosened_rule_moves_mux2i():
     built_file("gds", "vimux_mux2i_1", "gds")
+
+
+# cases that need one freedom of the lattice
+
+
+FREEDOMS = "library:router:freedom_cases: the sketch leaves the case unjoined, so it is not routed"
+
+
+@pytest.mark.xfail(strict=True, raises=route.RouteError, reason=FREEDOMS)
+@pytest.mark.parametrize("stem", ["top_track", "bottom_track"])
+def test_freedom_case_routes(stem, kit):
+    topology = load(CASES / f"{stem}.toml")
+    routing = route.route(grid_for(topology, first_placement(topology, kit), kit))
+    rows = route.track_use(routing)
+    track = routing.grid.frame.rows[-1] if stem == "top_track" else routing.grid.frame.rows[0]
+    assert "X" in rows.get(track, [])

@@ -977,7 +977,11 @@ class _Sketch:
                 def cost(j):
                     return 1 + history.get(j, 0) + penalty * others.get(j, 0)
 
+                # the search keeps the first way it finds to each shape, so where the costs lead
+                # it into a dead end, the shortest way is taken and its clashes are paid for later
                 shapes = self.wire(net, hard[net], cost)
+                if shapes is None:
+                    shapes = self.wire(net, hard[net], lambda j: 1)
                 if shapes is not None:
                     routes[net] = shapes
             crowded = {}

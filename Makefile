@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all template rules place route draw layout abstract lef views placements extract test signoff check clean
+.PHONY: all template rules place route draw layout abstract lef views placements extract capacity test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout abstract
@@ -59,6 +59,10 @@ views: $(LEF)
 # keep the routed placements beside the schematics, so that a clean build starts from them
 placements: $(PLACED)
 	for cell in $(CELLS); do $(VIMUX) keep $$cell; done
+
+# the router's capacity case, a transmission-gate 4:1 tree; not part of check, see signoff/pending
+capacity:
+	$(TIME) $(VIMUX) place tests/cases/tg_mux4_tree.toml --tries 4 --unproved
 
 test:
 	$(TIME) $(PYTHON) -m pytest -q tests

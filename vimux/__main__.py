@@ -64,7 +64,8 @@ def do_template(args):
 def do_place(args):
     rules, template = _setting()
     topology = _topology(args.cell)
-    result = generate.generate(topology, template, rules, first=_previous(topology))
+    result = generate.generate(topology, template, rules, first=_previous(topology),
+                               max_tries=args.tries, take_unproved=args.unproved)
     routing = result.routing
     name = topology.name
     data = {"cell": name,
@@ -192,6 +193,10 @@ def main(argv=None):
                       ("keep", do_keep)):
         step = steps.add_parser(name)
         step.add_argument("cell")
+        if name == "place":
+            step.add_argument("--tries", type=int, default=None, help="placements tried at most")
+            step.add_argument("--unproved", action="store_true",
+                              help="take a placement that CP-SAT did not prove narrowest")
         step.set_defaults(run=run)
     args = parser.parse_args(argv)
     try:

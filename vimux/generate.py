@@ -53,10 +53,12 @@ def frame_for(topology, template, rules):
     return frames.build(template, rules, max(widths["n"] or [0.74]), max(widths["p"] or [1.12]))
 
 
-def generate(topology, template, rules, max_tries=None, max_sites=None, first=None, **route_options):
+def generate(topology, template, rules, max_tries=None, max_sites=None, first=None, take_unproved=False,
+             **route_options):
     max_tries = MAX_TRIES if max_tries is None else max_tries
     frame = frame_for(topology, template, rules)
     placer = Placer(topology, frame, max_sites)
+    placer.take_unproved = take_unproved
     result = Result(None)
     for _ in range(max_tries):
         started = time.perf_counter()
@@ -65,6 +67,9 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
                 placement, first = Placement(first.slots, frame.sites(first.half_pitches)), None
             else:
                 placement = placer.solve()
+                if not placer.stats["proved"]:
+                    print(f"{topology.name}: placement of {placement.sites} sites not proved the narrowest "
+                          f"within the deterministic limit", flush=True)
         except PlaceError as error:
             if result.attempts:
                 raise PlaceError(f"{error} after {len(result.attempts)} unroutable placements:\n"

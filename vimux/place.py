@@ -255,6 +255,8 @@ class Placer:
         self.max_sites = max_sites
         self.min_sites = None
         self.cuts = []
+        # a placement found but not proved narrowest is an error unless the caller takes it
+        self.take_unproved = False
 
     def cut(self, placement):
         self.cuts.append(placement)
@@ -404,7 +406,8 @@ class Placer:
         if status == cp_model.INFEASIBLE:
             core = [assumptions[i] for i in solver.SufficientAssumptionsForInfeasibility()]
             raise PlaceError(f"{self.topology.name}: no placement", core)
-        if status != cp_model.OPTIMAL:
+        self.stats["proved"] = status == cp_model.OPTIMAL
+        if status != cp_model.OPTIMAL and not (status == cp_model.FEASIBLE and self.take_unproved):
             raise PlaceError(f"{self.topology.name}: placement not proved optimal "
                              f"({solver.StatusName(status)}) within the deterministic limit")
 

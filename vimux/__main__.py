@@ -64,8 +64,9 @@ def do_template(args):
 def do_place(args):
     rules, template = _setting()
     topology = _topology(args.cell)
+    options = {"max_tries": args.tries} if args.tries else {}
     result = generate.generate(topology, template, rules, first=_previous(topology),
-                               max_tries=args.tries, take_unproved=args.unproved)
+                               take_unproved=args.unproved, **options)
     routing = result.routing
     name = topology.name
     data = {"cell": name,

@@ -73,7 +73,8 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
         except PlaceError as error:
             if result.attempts:
                 raise PlaceError(f"{error} after {len(result.attempts)} unroutable placements:\n"
-                                 + "\n".join(f"  {a.placement}: {', '.join(a.core)}"
+                                 + "\n".join(f"  {a.placement}: {a.status}"
+                                             + (f", {', '.join(a.core)}" if a.core else "")
                                              for a in result.attempts), error.core)
             raise
         finally:

@@ -790,15 +790,7 @@ def _apart(chosen, neighbours, roots, fixed):
         left = set(left)
         pieces = []
         while left:
-            start = min(left)
-            piece = {start}
-            stack = [start]
-            while stack:
-                i = stack.pop()
-                for j in neighbours[i]:
-                    if j in left and j not in piece:
-                        piece.add(j)
-                        stack.append(j)
+            piece = _piece_of(min(left), left, neighbours)
             left -= piece
             pieces.append((sorted(piece), any((i, net) in fixed for i in piece)))
         apart = [(piece, held) for piece, held in pieces if roots.get(net) not in piece]

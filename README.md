@@ -12,6 +12,8 @@ Both commands are run from the repository root.
 | --- | --- |
 | `make` | builds the library: build/gds/CELL.gds and build/lef/CELL.lef for every drawn cell |
 | `make check` | builds everything, runs pytest and ends with `signoff run signoff/vimux.toml` |
+| `make placements` | writes the accepted placement of each drawn cell to cells/CELL.place.json |
+| `make capacity` | places and routes the router's capacity case, a transmission-gate 4:1 tree, with at most 4 tries; not part of `make check` |
 
 `make check` passes when the tests pass and signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which CI prints after each run.
 

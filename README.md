@@ -76,7 +76,7 @@ The router works on a lattice of optional shapes, each of which z3 may give to o
 
 Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
 
-Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: z3 took more than 200 s per placement of vimux_einv_1 with integer or bit-vector depths and ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d and joins under M1.a or Gat.a are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: on one placement of vimux_einv_1, z3 ran 120 to 220 s with integer or bit-vector depths and each time ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d and joins under M1.a or Gat.a are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
 
 Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um). The template asks for two, and that row stays in signoff/pending.
 

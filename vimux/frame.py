@@ -75,7 +75,7 @@ def build(template, rules, n_width=0.74, p_width=1.12):
     highest = (p_bottom - r["Cnt_e"] - half_cont) // grid * grid
     if highest < lowest:
         poly_contacts = ()
-    elif highest - lowest < 2 * contact_pitch // 2:
+    elif highest - lowest < contact_pitch:
         poly_contacts = tuple(sorted({lowest, highest}))
     else:
         poly_contacts = (lowest, snap_up((lowest + highest) // 2, grid), highest)

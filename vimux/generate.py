@@ -72,10 +72,8 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
                           f"within the deterministic limit", flush=True)
         except PlaceError as error:
             if result.attempts:
-                raise PlaceError(f"{error} after {len(result.attempts)} unroutable placements:\n"
-                                 + "\n".join(f"  {a.placement}: {a.status}"
-                                             + (f", {', '.join(a.core)}" if a.core else "")
-                                             for a in result.attempts), error.core)
+                raise PlaceError(f"{error} after {len(result.attempts)} failed placements:\n"
+                                 + _listing(result.attempts), error.core)
             raise
         finally:
             result.place_seconds += time.perf_counter() - started
@@ -106,6 +104,11 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
                                        seconds=routing.stats["seconds"]))
         result.routing = routing
         return result
+    proved = all(a.status == "unsat" for a in result.attempts)
     raise RouteError(f"{topology.name}: no routable placement in {max_tries} tries:\n"
-                     + "\n".join(f"  {a.placement}: {a.status}" + (f", {', '.join(a.core)}" if a.core else "")
-                                  for a in result.attempts), (), "unsat")
+                     + _listing(result.attempts), (), "unsat" if proved else "unknown")
+
+
+def _listing(attempts):
+    return "\n".join(f"  {a.placement}: {a.status}" + (f", {', '.join(a.core)}" if a.core else "")
+                     for a in attempts)

@@ -659,9 +659,6 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
     least = int(round(grid.frame.rules["M1_d"] * 1e6))
     widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
     seen = set()
-    stops = {net: set() for net in nets}
-    for i, net in fixed:
-        stops[net].add(i)
     literal = {var: key for key, var in on.items() if var != "true"}
 
     def cut(name, term):
@@ -671,12 +668,17 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
             assumptions.append(text.groups[name])
 
     def picked(model):
-        # pieces with neither a terminal nor a landing are left out of the drawing
+        """the shapes of a model, its true literals, and the pieces that miss their root; pieces
+        with neither a terminal nor a landing are left out of the drawing"""
         true = {f"|{d.name()}|" for d in model.decls() if z3.is_true(model[d])}
         chosen = fixed | {literal[v] for v in true if v in literal}
-        loose = {(i, net) for net, piece, held in _apart(chosen, neighbours, roots, fixed)
-                 if not held and not any(elements[i].kind == "landing" for i in piece) for i in piece}
-        return chosen - loose, true
+        apart = []
+        for net, piece, held in _apart(chosen, neighbours, roots, fixed):
+            if held or any(elements[i].kind == "landing" for i in piece):
+                apart.append((net, piece, held))
+            else:
+                chosen -= {(i, net) for i in piece}
+        return chosen, true, apart
 
     hints = {}
     sketch = _Sketch(grid, neighbours, roots, set(on), fixed)
@@ -704,8 +706,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
             if status != z3.sat:
                 return status, None
             model = solver.model()
-            chosen, _ = picked(model)
-            apart = _apart(chosen, neighbours, roots, fixed)
+            chosen, _, apart = picked(model)
             drawn = {i: net for i, net in chosen if elements[i].shapes}
 
             small = [] if apart else _small_pieces(elements, drawn, least)
@@ -715,7 +716,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
             for net, piece, held in apart:
                 # a piece that holds a terminal or a landing reaches the root across the shapes around it
                 reason = "true" if held else _or([on[i, net] for i in piece if elements[i].kind == "landing"])
-                ring = _rings(piece, net, neighbours, on, stops[net])[0]
+                ring = _border(piece, net, neighbours, on)
                 key = (net, held or tuple(piece), ring)
                 if key not in seen:
                     seen.add(key)
@@ -760,7 +761,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
     free = [used[i] for i, e in enumerate(elements)
             if (not e.net or e.kind in OPTIONAL) and used[i] != "false"]
     for _ in range(shrink):
-        chosen, true = picked(best)
+        chosen, true, _ = picked(best)
         size = sum(1 for u in free if u in true)
         solver.push()
         text.add(f"((_ at-most {size - 1}) {' '.join(free)})")
@@ -771,7 +772,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
             break
         best = model
 
-    chosen, true = picked(best)
+    chosen, true, _ = picked(best)
     nets_of = {i: net for i, net in chosen}
     choice = [k for k, o in enumerate(offset) if o in true]
     stats["seconds"] = time.perf_counter() - started
@@ -1007,18 +1008,10 @@ def _piece_of(start, members, neighbours):
     return piece
 
 
-def _rings(piece, net, neighbours, on, stops):
-    """the shapes at each distance from a piece that may carry its net, out to the first ring
-    that holds a shape always drawn outside the piece"""
+def _border(piece, net, neighbours, on):
+    """the shapes beside a piece that may carry its net"""
     inside = set(piece)
-    ring = {j for i in inside for j in neighbours[i] if j not in inside and (j, net) in on}
-    rings = []
-    while True:
-        rings.append(tuple(sorted(ring)))
-        if not ring or ring & stops:
-            return rings
-        inside |= ring
-        ring = {j for i in ring for j in neighbours[i] if j not in inside and (j, net) in on}
+    return tuple(sorted({j for i in inside for j in neighbours[i] if j not in inside and (j, net) in on}))
 
 
 def track_use(routing):

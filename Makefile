@@ -1,4 +1,4 @@
-CELLS := vimux_einv_1
+CELLS := vimux_einv_1 vimux_mux2i_1
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vimux.toml

@@ -76,7 +76,7 @@ The findings R1 to R18 of the design review of the architecture are listed below
      - Every placement of vimux_mux2i_1 tried at 7, 8 and 9 sites was unroutable on the old grid: each column whose PMOS and NMOS terminals are one net was a full-height Metal1 wall, two walls 0.51 um apart held no wire, each poly lane met every gate of its strip, and no track passed above or below a wall.
      - high
      - The router works on a lattice of optional shapes: straps of one contact up to all that fit, Metal1 rows on the tracks inside the rails, every contact row, the via rows and the contact pitch between the strips, poly lanes and three staggered contact heights, poly at every row in breaks, and wide breaks. A net may be any tree of touching shapes; connection is cut lazily and a maze-routed sketch guides z3.
-     - vimux_einv_1 is routed on the lattice and passes signoff's drc, lvs, abutment, lef, original and pex. vimux_mux2i_1 is still not routed (library:vimux_mux2i_1), and the capacity case of the 4:1 tree is held by library:router:tg_mux4_tree
+     - vimux_einv_1 and vimux_mux2i_1 are routed on the lattice and pass signoff's drc, lvs, abutment, lef, original, pex and rebuilt; the capacity case of the 4:1 tree is held by library:router:tg_mux4_tree
    * - R14
      - An Activ margin of 0.105 um left a PMOS strip at the cell edge 0.175 um inside the pSD edge, against 0.18 um for pSD.c.
      - high
@@ -90,8 +90,8 @@ The findings R1 to R18 of the design review of the architecture are listed below
    * - R16
      - In a run A0, S/SB, M, SB/S, A1 no poly contact fits inside, M leaves only over the top tracks, and one select net is split by the lane of the other, so the output side needs two Metal1 verticals, which a one-and-a-half pitch break cannot hold.
      - high
-     - Breaks of 1.5 and 2 pitches, two in a row at most. Where the inside node of a select pair drives a gate elsewhere, the break on that side is two pitches wide, in CP-SAT and in the enumeration alike. vimux_mux2i_1's bar is 9 sites, and 8 stays the goal.
-     - tests/test_place.py::test_tg_pair_brute_force_and_wide_break, test_wide_break_side and test_both_pairings_come; library:vimux_mux2i_1 holds the bar
+     - Breaks of 1.5 and 2 pitches, two in a row at most. Where the inside node of a select pair drives a gate elsewhere, the break on that side is two pitches wide, in CP-SAT and in the enumeration alike. vimux_mux2i_1's bar is 9 sites, and 8 stays the goal. The project adds that a select run never ends the row and has a break of 1.5 pitches or more on each side, since a select gate end leaves the run sideways through a poly contact that a one-pitch break or a cell end cannot hold clear of the wall; with it vimux_mux2i_1's least width is 10 sites.
+     - tests/test_place.py::test_mux2i_brute_force_and_side_breaks, test_side_break_sizes, test_run_at_an_end_has_no_placement and test_both_pairings_come; library:vimux_mux2i_1:width holds the bar
    * - R17
      - The 4:1 tree at its least width of 15 sites has 0.06 um to spare and cannot reach its output inverter, so it needs 16 sites, and vimux_mux4_2 needs 19.
      - high

@@ -7,7 +7,7 @@ import pytest
 from vimux import cells, place
 from vimux.generate import frame_for
 from vimux.kit import read_template
-from vimux.place import (Break, Placement, Placer, PlaceError, Slot, brute_force, clash, driven_runs,
+from vimux.place import (Break, Placement, Placer, PlaceError, Slot, brute_force, clash, select_runs,
                          pair_columns, pairings, slots_for)
 from vimux.rules import load_rules
 from vimux.topology import Topology, TopologyError, load
@@ -54,9 +54,11 @@ def halves(slots):
 
 def narrowest(topology, columns, frame):
     placements = {}
-    runs = driven_runs(topology, columns)
+    runs = select_runs(topology, columns)
     for order, flips in arrangements(topology, columns):
         slots = slots_for(columns, order, flips, runs)
+        if slots is None:
+            continue
         placements[slots] = frame.sites(halves(slots))
     least = min(placements.values())
     return {Placement(slots, sites) for slots, sites in placements.items() if sites == least}
@@ -81,14 +83,14 @@ def check_placement(placement, columns, frame):
 
 def forced_breaks_only(placement, columns, topology):
     slots = placement.slots
-    runs = driven_runs(topology, columns)
+    runs = select_runs(topology, columns)
     for index, slot in enumerate(slots):
         if isinstance(slot, Break) and slot.size == 2:
             left, right = slots[index - 1], slots[index + 1]
             assert clash(columns[left.column], columns[right.column], left, right), \
                 f"break between columns that could share: {placement.describe(columns)}"
         if isinstance(slot, Break) and slot.size > 2:
-            assert runs, f"wide break without a driven run: {placement.describe(columns)}"
+            assert runs, f"wide break without a select run: {placement.describe(columns)}"
 
 
 def reversed_topology(topology):
@@ -104,8 +106,14 @@ def test_case_matches_brute_force(path, kit):
     topology = load(path)
     assert len(topology.devices) <= 6, f"{path.name}: brute force is run on six devices or fewer"
     frame = frame_of(topology, kit)
+    least = brute_force(topology, frame)
+    if least is None:
+        # no order keeps every select run off the ends of the row
+        with pytest.raises(PlaceError, match="no placement"):
+            Placer(topology, frame).solve()
+        return
     placement = Placer(topology, frame).solve()
-    assert placement.sites == brute_force(topology, frame)
+    assert placement.sites == least
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
@@ -173,48 +181,80 @@ def test_pair_columns_offers_both_pairings():
     assert labels[:4] == ["MP_T0+MN_T0", "MP_T1+MN_T1", "MP_T0+MN_T1", "MP_T1+MN_T0"]
     assert sorted(tuple(columns[c].label for c in choice) for choice in pairings(topology, columns)) == [
         ("MP_T0+MN_T0", "MP_T1+MN_T1", "MP_Y+MN_Y"), ("MP_T0+MN_T1", "MP_T1+MN_T0", "MP_Y+MN_Y")]
-    assert driven_runs(topology, columns) == [((0, 1, 2, 3), (4,))]
+    assert select_runs(topology, columns) == [((0, 1, 2, 3), (4,))]
 
 
-def test_tg_pair_brute_force_and_wide_break(kit):
+def test_select_run_without_a_driven_gate():
+    topology = case("tgate")
+    columns = pair_columns(topology)
+    assert select_runs(topology, columns) == []
+    # the mux's select pair drives the output inverter's gate, column 5
+    mux = cells.mux2i_1()
+    assert select_runs(mux, pair_columns(mux)) == [((0, 1, 2, 3), (5,))]
+
+
+def test_run_at_an_end_has_no_placement(kit):
+    # tg_pair has the run and its output inverter only, so the run ends the row in every order
     topology = case("tg_pair")
+    frame = frame_of(topology, kit)
+    assert brute_force(topology, frame) is None
+    with pytest.raises(PlaceError, match="no placement"):
+        Placer(topology, frame).solve()
+
+
+def test_mux2i_brute_force_and_side_breaks(kit):
+    topology = cells.mux2i_1()
     frame = frame_of(topology, kit)
     columns = pair_columns(topology)
     least = brute_force(topology, frame)
     placement = Placer(topology, frame).solve()
-    assert placement.sites == least
-    # the run faces its inverter across a two-pitch break
-    assert Break(4) in placement.slots, placement.describe(columns)
+    assert placement.sites == least == 10
+    # the run has a two-pitch break towards the output inverter and one of 1.5 pitches or more
+    # towards the select inverter
+    slots = placement.slots
+    run = [i for i, s in enumerate(slots) if isinstance(s, Slot) and s.column in (0, 1, 2, 3)]
+    left, right = slots[run[0] - 1], slots[run[-1] + 1]
+    assert isinstance(left, Break) and isinstance(right, Break), placement.describe(columns)
+    output = next(i for i, s in enumerate(slots) if isinstance(s, Slot) and s.column == 5)
+    towards, away = (left, right) if output < run[0] else (right, left)
+    assert towards.size == 4 and away.size >= 3, placement.describe(columns)
     check_placement(placement, columns, frame)
 
 
-def test_wide_break_side(kit):
-    topology = case("tg_pair")
+def test_side_break_sizes():
+    topology = cells.mux2i_1()
     columns = pair_columns(topology)
-    runs = driven_runs(topology, columns)
-    # inverter left of the run, then right of it; the wide break follows the inverter
-    left = slots_for(columns, (4, 0, 1), ((False, False), (False, False), (True, True)), runs)
-    right = slots_for(columns, (0, 1, 4), ((False, False), (True, True), (False, False)), runs)
-    assert left[1] == Break(4) and all(not isinstance(s, Break) for s in left[2:])
-    assert right[-2] == Break(4) and all(not isinstance(s, Break) for s in right[:-2])
+    runs = select_runs(topology, columns)
+    flips = ((False, False), (False, False), (True, True), (True, True))
+    # select inverter left of the run and output inverter right of it, then the other way
+    left = slots_for(columns, (4, 0, 1, 5), flips, runs)
+    right = slots_for(columns, (5, 0, 1, 4), flips, runs)
+    assert [s.size for s in left if isinstance(s, Break)] == [3, 4]
+    assert [s.size for s in right if isinstance(s, Break)] == [4, 3]
+    # a run at either end of the row has no slots
+    assert slots_for(columns, (0, 1, 4, 5), flips, runs) is None
+    assert slots_for(columns, (4, 5, 0, 1), flips, runs) is None
 
 
 def test_both_pairings_come(kit):
-    topology = case("tg_pair")
+    topology = cells.mux2i_1()
     frame = frame_of(topology, kit)
     columns = pair_columns(topology)
     expected = narrowest(topology, columns, frame)
     kinds = {frozenset(s.column for s in p.slots if isinstance(s, Slot)) for p in expected}
-    assert kinds == {frozenset({0, 1, 4}), frozenset({2, 3, 4})}
+    assert kinds == {frozenset({0, 1, 4, 5}), frozenset({2, 3, 4, 5})}
     # every placement the solver gives at the least width is one of the enumerated orders
     placer = Placer(topology, frame)
     found = set()
     least = next(iter(expected)).sites
-    for _ in range(12):
+    # a cut takes a placement and its mirror, so half the enumerated placements come at most
+    for _ in range(len(expected) // 2 + 1):
         placement = placer.solve()
         assert placement.sites == least
         assert shape(placement) in {shape(p) for p in expected}
         found.add(frozenset(s.column for s in placement.slots if isinstance(s, Slot)))
+        if found == kinds:
+            break
         placer.cut(placement)
         placer.cut(placement.mirrored(columns))
     assert found == kinds
@@ -310,8 +350,9 @@ def test_einv_narrowest_come_first(kit):
 # placements are legal
 
 
-@pytest.mark.parametrize("path", case_params())
+@pytest.mark.parametrize("path", [p for p in case_params() if p.id != "tg_pair"])
 def test_first_placement_legal(path, kit):
+    # tg_pair has no placement, see test_run_at_an_end_has_no_placement
     topology = load(path)
     frame = frame_of(topology, kit)
     columns = pair_columns(topology)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+import z3
 
 from vimux import __main__ as cli
 from vimux import cells, draw, generate, place, route
@@ -24,11 +25,7 @@ BUILD = ROOT / "build"
 CROWDED = CASES / "route_crowded.toml"
 INVERTER = CASES / "inverter.toml"
 LOOSENED = ROOT / "tests" / "faults" / "cnt_c_loosened.patch"
-BUILT = ["vimux_einv_1"]
-NOT_BUILT = {"vimux_mux2i_1": "library:vimux_mux2i_1: the router has not routed it yet, so make does not build it"}
-LIBRARY = BUILT + [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=reason))
-                   for cell, reason in NOT_BUILT.items()]
-PATCHED_CELL = "vimux_einv_1"
+LIBRARY = ["vimux_einv_1", "vimux_mux2i_1"]
 CORE_WORDS = ("short", "exclusive", "offset", "sketch")
 CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area")
 
@@ -535,17 +532,17 @@ def run_steps(copy, cell, steps):
 @pytest.fixture(scope="module")
 def builds(tmp_path_factory):
     """route, draw and abstract from build/place, twice, and the patched mux once"""
-    ready = [cell for cell in BUILT + list(NOT_BUILT) if (BUILD / "place" / f"{cell}.json").is_file()]
+    ready = [cell for cell in LIBRARY if (BUILD / "place" / f"{cell}.json").is_file()]
     base = tmp_path_factory.mktemp("builds")
     copies = {name: copy_tree(base / name, ready) for name in ("first", "second", "patched")}
     failures = {}
     applied = subprocess.run(["patch", "-p1", "-i", str(LOOSENED)], cwd=copies["patched"],
                              capture_output=True, text=True)
     if applied.returncode:
-        failures["patched", PATCHED_CELL] = f"patch failed:\n{applied.stdout}{applied.stderr}"
+        failures.update({("patched", cell): f"patch failed:\n{applied.stdout}{applied.stderr}" for cell in ready})
     jobs = [(name, cell, ("route", "draw", "abstract")) for name in ("first", "second") for cell in ready]
-    if PATCHED_CELL in ready and not applied.returncode:
-        jobs.append(("patched", PATCHED_CELL, ("route", "draw")))
+    if not applied.returncode:
+        jobs += [("patched", cell, ("route", "draw")) for cell in ready]
     with ThreadPoolExecutor(max_workers=len(jobs) or 1) as pool:
         results = list(pool.map(lambda job: run_steps(copies[job[0]], job[1], job[2]), jobs))
     for (name, cell, _), failure in zip(jobs, results):
@@ -655,25 +652,26 @@ def test_loosened_rule_values(loosened_rules):
         {k: v for k, v in load_rules(ROOT / "rules" / "sg13g2.toml").items() if k != "Cnt_c"}
 
 
-def test_loosened_rule_moves_layout(builds, kit):
+LOOSENED_MISS = ("library:fault:cnt_c_mux2i: with Cnt_c loosened, the sketch leaves S and SB of "
+                 "vimux_mux2i_1 unjoined, so its committed placement is left undecided")
+
+
+@pytest.mark.parametrize("cell", ["vimux_einv_1", pytest.param("vimux_mux2i_1", marks=pytest.mark.xfail(
+    strict=True, raises=PatchedBuildFailed, reason=LOOSENED_MISS))])
+def test_loosened_rule_moves_layout(cell, builds, kit):
     template = kit[0]
-    original = built_file("gds", PATCHED_CELL, "gds")
-    unpatched = output(builds, "first", PATCHED_CELL, "gds", "gds")
+    original = built_file("gds", cell, "gds")
+    unpatched = output(builds, "first", cell, "gds", "gds")
     assert unpatched.read_bytes() == original.read_bytes()
-    if ("patched", PATCHED_CELL) in builds.failures:
-        raise PatchedBuildFailed(builds.failures["patched", PATCHED_CELL])
-    patched = output(builds, "patched", PATCHED_CELL, "gds", "gds")
+    if ("patched", cell) in builds.failures:
+        raise PatchedBuildFailed(builds.failures["patched", cell])
+    patched = output(builds, "patched", cell, "gds", "gds")
     assert patched.read_bytes() != original.read_bytes()
 
     # the diffusion shrinks around its contacts
     before, after = activ(original, template), activ(patched, template)
     assert not (before ^ after).is_empty()
     assert after.area() < before.area()
-
-
-@pytest.mark.xfail(strict=True, reason=NOT_BUILT["vimux_mux2i_1"])
-def test_loosened_rule_moves_mux2i():
-    built_file("gds", "vimux_mux2i_1", "gds")
 
 
 # cases that need one freedom of the lattice
@@ -690,3 +688,24 @@ def test_freedom_case_routes(stem, kit):
     rows = route.track_use(routing)
     track = routing.grid.frame.rows[-1] if stem == "top_track" else routing.grid.frame.rows[0]
     assert "X" in rows.get(track, [])
+
+
+# reading a model
+
+
+def test_true_names_match_the_api():
+    solver = z3.SolverFor("QF_FD")
+    solver.from_string("(declare-const |on_1_A| Bool)(declare-const |on_2_A| Bool)"
+                       "(declare-const |track:short| Bool)(declare-const |offset_0| Bool)"
+                       "(assert |track:short|)(assert (or |on_1_A| |on_2_A|))(assert (not |on_2_A|))"
+                       "(assert (not |offset_0|))")
+    assert solver.check() == z3.sat
+    model = solver.model()
+    expected = {f"|{d.name()}|" for d in model.decls() if z3.is_true(model[d])}
+    assert route._true_names(model) == expected == {"|on_1_A|", "|track:short|"}
+
+
+def test_true_names_of_an_empty_model():
+    solver = z3.SolverFor("QF_FD")
+    assert solver.check() == z3.sat
+    assert route._true_names(solver.model()) == set()

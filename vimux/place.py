@@ -9,6 +9,8 @@ DETERMINISTIC_LIMIT = 60.0
 # break widths in half pitches: one pitch, one and a half, two
 BREAKS = (2, 3, 4)
 WIDE_BREAK = 4
+# the least break on either side of a select run, which holds one poly contact clear of its walls
+SIDE_BREAK = 3
 
 
 class PlaceError(Exception):
@@ -159,8 +161,9 @@ def pairings(topology, columns):
     return found
 
 
-def driven_runs(topology, columns):
-    """(run columns, driven columns) for each select pair whose inside node drives a gate elsewhere"""
+def select_runs(topology, columns):
+    """(run columns, driven columns) for each select pair, the driven columns holding a gate of
+    its inside node outside the pair (none where the node drives no gate)"""
     gates = transmission_gates(topology)
     inside = {d.name for pair in gates for d in pair}
     runs = []
@@ -169,8 +172,7 @@ def driven_runs(topology, columns):
         run = [c for c, column in enumerate(columns) if {d.name for d in column.devices} <= members]
         driven = [c for c, column in enumerate(columns)
                   if any(d.gate == node and d.name not in inside for d in column.devices)]
-        if driven:
-            runs.append((tuple(run), tuple(driven)))
+        runs.append((tuple(run), tuple(driven)))
     return runs
 
 
@@ -205,23 +207,27 @@ def clash(left, right, left_slot, right_slot):
 
 
 def slots_for(columns, order, flips, runs=()):
-    """breaks only where neighbours clash, and two pitches beside a run on the side it drives"""
-    wide = set()
+    """breaks only where neighbours clash; a select run has a break of one and a half pitches on
+    each side and of two on a side it drives; None where a run ends the row"""
+    wide = {}
     for run, driven in runs:
         positions = [i for i, c in enumerate(order) if c in run]
         targets = [i for i, c in enumerate(order) if c in driven]
         if not positions:
             continue
-        if any(t < min(positions) for t in targets):
-            wide.add(min(positions) - 1)
-        if any(t > max(positions) for t in targets):
-            wide.add(max(positions))
+        first, last = min(positions), max(positions)
+        if first == 0 or last == len(order) - 1:
+            return None
+        left = WIDE_BREAK if any(t < first for t in targets) else SIDE_BREAK
+        right = WIDE_BREAK if any(t > last for t in targets) else SIDE_BREAK
+        wide[first - 1] = max(wide.get(first - 1, 0), left)
+        wide[last] = max(wide.get(last, 0), right)
     slots = []
     for index, (column, (p_flip, n_flip)) in enumerate(zip(order, flips)):
         slot = Slot(column, p_flip, n_flip)
         if slots:
             if index - 1 in wide:
-                slots.append(Break(WIDE_BREAK))
+                slots.append(Break(wide[index - 1]))
             elif clash(columns[slots[-1].column], columns[column], slots[-1], slot):
                 slots.append(Break(2))
         slots.append(slot)
@@ -231,7 +237,7 @@ def slots_for(columns, order, flips, runs=()):
 def brute_force(topology, frame):
     """least width over every pairing, order and orientation, breaks only where needed"""
     columns = pair_columns(topology)
-    runs = driven_runs(topology, columns)
+    runs = select_runs(topology, columns)
     best = None
     for choice in pairings(topology, columns):
         flip_choices = {c: list(itertools.product(*[(False, True) if d else (False,)
@@ -240,6 +246,8 @@ def brute_force(topology, frame):
         for order in itertools.permutations(choice):
             for flips in itertools.product(*[flip_choices[c] for c in order]):
                 slots = slots_for(columns, order, flips, runs)
+                if slots is None:
+                    continue
                 sites = frame.sites(sum(s.size if isinstance(s, Break) else 2 for s in slots))
                 if best is None or sites < best:
                     best = sites
@@ -251,7 +259,7 @@ class Placer:
         self.topology = topology
         self.frame = frame
         self.columns = pair_columns(topology)
-        self.runs = driven_runs(topology, self.columns)
+        self.runs = select_runs(topology, self.columns)
         self.max_sites = max_sites
         self.min_sites = None
         self.cuts = []
@@ -320,7 +328,11 @@ class Placer:
                 for options in conditions:
                     model.AddBoolOr(options).OnlyEnforceIf([at[c][s], at[d][s + 1]])
 
-        # a select pair whose inside node drives a gate elsewhere has a two-pitch break on that side
+        # a select run has a break of one and a half pitches or more on each side, so it never ends
+        # the row, and a two-pitch break on a side where its inside node drives a gate
+        side = {s: model.NewBoolVar(f"side_break_{s}") for s in range(slot_count)}
+        for s in range(slot_count):
+            model.AddMaxEquality(side[s], [gap[b, s] for b in BREAKS if b >= SIDE_BREAK])
         for run, driven in self.runs:
             here = [model.NewBoolVar(f"run_{s}") for s in range(slot_count)]
             seen = [model.NewBoolVar(f"run_seen_{s}") for s in range(slot_count)]
@@ -329,6 +341,11 @@ class Placer:
                 model.AddMaxEquality(here[s], [at[c][s] for c in run])
                 model.AddMaxEquality(seen[s], here[:s + 1])
                 model.AddMaxEquality(later[s], here[s:])
+            model.Add(here[0] == 0)
+            model.Add(here[slot_count - 1] == 0)
+            for s in range(1, slot_count - 1):
+                model.AddImplication(here[s], side[s - 1]).OnlyEnforceIf(seen[s - 1].Not())
+                model.AddImplication(here[s], side[s + 1]).OnlyEnforceIf(later[s + 1].Not())
             for s in range(slot_count):
                 before = [at[d][t] for d in driven for t in range(s)]
                 after = [at[d][t] for d in driven for t in range(s + 1, slot_count)]

@@ -1,4 +1,5 @@
 import heapq
+import re
 import time
 from dataclasses import dataclass, field
 
@@ -12,6 +13,7 @@ from .topology import SUPPLIES
 SEED = 11
 RESOURCE_LIMIT = 400_000_000
 SHRINK_STEPS = 3
+SHRINK_ROUNDS = 20
 OFFSET_STEPS = 4
 PIN_LANDINGS = 1
 CUT_ROUNDS = 200
@@ -445,15 +447,6 @@ def _candidates(grid):
         neighbours[i].add(j)
         neighbours[j].add(i)
     signal_ports = [p for p in grid.ports if p not in SUPPLIES]
-    # a net stays within two half pitches of its fixed shapes
-    reach = 2 * grid.frame.half_pitch
-    spans = {}
-    for element in grid.elements:
-        if element.net and element.kind not in ("rail", "terminal"):
-            boxes = [b for shapes in element.shapes.values() for b in shapes]
-            low, high = spans.get(element.net, (10**9, -10**9))
-            spans[element.net] = (min(low, min(b[0] for b in boxes) - reach),
-                                  max(high, max(b[2] for b in boxes) + reach))
     for i, element in enumerate(grid.elements):
         if element.net:
             element.candidates = (element.net,)
@@ -465,10 +458,9 @@ def _candidates(grid):
         elif fixed:
             element.candidates = tuple(fixed)
         else:
-            boxes = [b for shapes in element.shapes.values() for b in shapes]
-            middle = (min(b[0] for b in boxes) + max(b[2] for b in boxes)) / 2
-            element.candidates = tuple(n for n in nets if n not in spans
-                                       or spans[n][0] <= middle <= spans[n][1])
+            # any net may take a free shape anywhere in the cell: a select net of a transmission
+            # gate run leaves it through the breaks on both sides
+            element.candidates = tuple(nets)
         if element.kind == "landing":
             element.candidates = tuple(n for n in element.candidates if n in signal_ports)
         if element.kind == "stub":
@@ -670,7 +662,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
     def picked(model):
         """the shapes of a model, its true literals, and the pieces that miss their root; pieces
         with neither a terminal nor a landing are left out of the drawing"""
-        true = {f"|{d.name()}|" for d in model.decls() if z3.is_true(model[d])}
+        true = _true_names(model)
         chosen = fixed | {literal[v] for v in true if v in literal}
         apart = []
         for net, piece, held in _apart(chosen, neighbours, roots, fixed):
@@ -689,7 +681,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
             text.add(_implies(text.var(name), _and([on[i, net] for i in sorted(shapes)])))
             hints[net] = z3.Bool(name)
 
-    def check():
+    def check(rounds, sketching=True):
         # pieces cut off from their root, metal1 pieces under the area rule and joins under
         # the width rules are all cut lazily, each by a constraint that every routing meets;
         # a sketch of each net from a quick maze routing is tried first, and dropped where it conflicts
@@ -722,7 +714,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
                     seen.add(key)
                     cut(f"connect:{net}", _implies(reason, _or([on[j, net] for j in ring])))
             loose = sorted({net for net, piece, held in apart if held and net not in hints})
-            if loose:
+            if loose and sketching:
                 hint(sketch.run(loose, {i: net for i, net in chosen if net not in loose}))
             for net, layer, group in thin:
                 cut(f"width:{net}", _not(_and([on[i, net] for i in group])))
@@ -742,7 +734,7 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
     hint(first)
     text.flush()
 
-    status, best = check()
+    status, best = check(rounds, sketching=not missing)
     if status == z3.unsat:
         core = sorted(str(c).removeprefix("track:") for c in solver.unsat_core())
         stats["seconds"] = time.perf_counter() - started
@@ -760,13 +752,15 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
     # fewer shapes, by a bounded number of tightening steps
     free = [used[i] for i, e in enumerate(elements)
             if (not e.net or e.kind in OPTIONAL) and used[i] != "false"]
+    # the sketch is not asked again here: a smaller routing is no longer the sketch's
+    hints.clear()
     for _ in range(shrink):
         chosen, true, _ = picked(best)
         size = sum(1 for u in free if u in true)
         solver.push()
         text.add(f"((_ at-most {size - 1}) {' '.join(free)})")
         text.flush()
-        status, model = check()
+        status, model = check(SHRINK_ROUNDS, sketching=False)
         solver.pop()
         if status != z3.sat:
             break
@@ -778,6 +772,18 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
     stats["seconds"] = time.perf_counter() - started
     stats["shapes"] = sum(1 for i in nets_of if elements[i].shapes)
     return Routing(grid, grid.offsets[choice[0]], nets_of, stats)
+
+
+_DEFINITION = re.compile(r"\(define-fun (\|[^|]*\||\S+) \(\) Bool\s+true\)")
+
+
+def _true_names(model):
+    """the names, in bars, of the literals that a model sets true; read from the model's text,
+    which is far quicker than asking for each literal through the Python API"""
+    names = set()
+    for name in _DEFINITION.findall(model.sexpr()):
+        names.add(name if name.startswith("|") else f"|{name}|")
+    return names
 
 
 def _apart(chosen, neighbours, roots, fixed):
@@ -907,7 +913,7 @@ class _Sketch:
                     heapq.heappush(queue, (step, j))
         return None
 
-    def wire(self, net, blocked, cost):
+    def wire(self, net, blocked, cost, pins=True):
         own = {i for i, n in self.kept.items() if n == net}
         pieces = []
         left = set(own)
@@ -926,7 +932,7 @@ class _Sketch:
             for piece in [p for p in pieces if p & tree]:
                 tree |= piece
                 pieces.remove(piece)
-        if net in self.signal:
+        if pins and net in self.signal:
             trail = self.search(net, tree, self.pins.get(net, set()), blocked, cost)
             if trail is None:
                 return None
@@ -936,6 +942,12 @@ class _Sketch:
     def run(self, nets, taken, rounds=SKETCH_ROUNDS):
         """the first cell offset at which every net has shapes, or the offset that serves most"""
         fixed_offsets = {k for i in taken for k in (self.elements[i].offsets or ())}
+        # nets that cannot be joined even without their pins are not joined at any offset, so
+        # a placement that fails here is not sketched again for each offset
+        if not fixed_offsets:
+            joined = self.negotiate(nets, taken, None, rounds)
+            if len(joined) < len(nets):
+                return {}
         best = {}
         for offset in range(len(self.offsets)):
             if fixed_offsets and offset not in fixed_offsets:
@@ -954,6 +966,7 @@ class _Sketch:
         routes = {}
         nets = sorted(nets, key=lambda n: (n not in SUPPLIES, n))
         hard = {}
+        # with no offset, no shape that some offset leaves out is taken, and pins are not sought
         elsewhere = {i for i, e in enumerate(self.elements) if e.offsets is not None and offset not in e.offsets}
         for net in nets:
             hard[net] = self.zone({i for i, n in list(self.kept.items()) + list(taken.items()) if n != net})
@@ -972,9 +985,9 @@ class _Sketch:
 
                 # the search keeps the first way it finds to each shape, so where the costs lead
                 # it into a dead end, the shortest way is taken and its clashes are paid for later
-                shapes = self.wire(net, hard[net], cost)
+                shapes = self.wire(net, hard[net], cost, offset is not None)
                 if shapes is None:
-                    shapes = self.wire(net, hard[net], lambda j: 1)
+                    shapes = self.wire(net, hard[net], lambda j: 1, offset is not None)
                 if shapes is not None:
                     routes[net] = shapes
             crowded = {}

@@ -60,7 +60,7 @@ The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_
 
 ## Placer
 
-Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. Where the inside node of a select pair drives a gate elsewhere, the break on the side of that gate is two pitches wide. The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
+Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. A select pair's run never ends the row and has a break of at least one and a half pitches on each side, and where its inside node drives a gate elsewhere, the break on the side of that gate is two pitches wide. The outer columns of a split run are Metal1 walls, so each select gate end that leaves the run sideways needs a poly contact outside it, and a contact 0.255 um from a wall (a one-pitch break or a cell end) leaves 0.095 um of Metal1 space against M1.b's 0.18 um; a run in common-gate pairing crosses its two data nets instead, and each of them leaves on its own side. With this rule vimux_mux2i_1's least width is 10 sites, and its first placement routes. The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
 
 ## Router
 
@@ -74,9 +74,9 @@ The router works on a lattice of optional shapes, each of which z3 may give to o
 | poly contacts | the three contact heights between the strips (0.26 um apart, so a split column takes one at the lowest and one at the highest), and the Metal1 rows in breaks |
 | via landings | the block router's grid, for each cell offset |
 
-Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
+Any net may take any free shape of the cell. An earlier version kept each net within two half pitches of its own gates and terminals, and with that limit the select nets of vimux_mux2i_1 could not reach the breaks they need. Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
 
-Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: on one placement of vimux_einv_1, z3 ran 120 to 220 s with integer or bit-vector depths and each time ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d and joins under M1.a or Gat.a are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: on one placement of vimux_einv_1, z3 ran 120 to 220 s with integer or bit-vector depths and each time ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d and joins under M1.a or Gat.a are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. It joins the nets first without their pins, and only where that succeeds goes on to each cell offset with the pins. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. After the first model, up to three steps ask for fewer shapes, each with 20 rounds and without the sketch; a step that does not end in a joined model keeps the routing found before it. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
 
 Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um). The template asks for two, and that row stays in signoff/pending.
 
@@ -88,10 +88,12 @@ The central cells must pass every check and route in the block before the rest a
 
 | cell | function | drive | nearest kit cell | drawn now |
 | --- | --- | --- | --- | --- |
-| vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | no, not routed yet (see signoff/pending) |
+| vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | yes, 10 sites (4.80 um) against the bar of 9 (see signoff/pending) |
 | vimux_mux2_4 | X = S ? A1 : A0 | 4 | sg13g2_mux2_2 | no |
 | vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |
+
+In a search from an empty build (`python -m vimux place vimux_mux2i_1` on 2026-12-20, one process on an 8-core machine with other runs beside it), vimux_mux2i_1's first placement, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, routed in one try: CP-SAT 0.21 s, z3 113 s. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
 
 The rest of the core follows.
 

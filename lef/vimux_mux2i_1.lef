@@ -14,9 +14,8 @@ MACRO vimux_mux2i_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 0.5 0.85 3.28 ;
-        RECT 0.85 0.735 1.105 0.945 ;
-        RECT 0.85 2.86 1.105 3.02 ;
+        RECT 0.18 0.5 0.34 3.28 ;
+        RECT 0.34 1.155 0.625 1.365 ;
     END
   END Y
   PIN A0
@@ -24,8 +23,9 @@ MACRO vimux_mux2i_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.71 0.84 1.87 2.6 ;
-        RECT 1.87 1.115 2.025 1.405 ;
+        RECT 2.73 0.84 2.89 2.415 ;
+        RECT 2.73 2.415 3.025 2.6 ;
+        RECT 2.735 2.6 3.025 2.625 ;
     END
   END A0
   PIN A1
@@ -33,8 +33,8 @@ MACRO vimux_mux2i_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.73 0.84 2.89 2.6 ;
-        RECT 2.89 1.155 3.025 1.365 ;
+        RECT 1.71 0.84 1.87 2.6 ;
+        RECT 1.87 1.115 2.025 1.405 ;
     END
   END A1
   PIN S
@@ -42,9 +42,10 @@ MACRO vimux_mux2i_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.155 3.505 1.18 ;
-        RECT 3.215 1.18 3.57 1.365 ;
-        RECT 3.41 1.365 3.57 1.57 ;
+        RECT 1.37 0.44 1.53 1.57 ;
+        RECT 1.53 0.44 3.07 0.6 ;
+        RECT 3.07 0.44 3.23 2.12 ;
+        RECT 3.23 0.735 3.505 0.945 ;
     END
   END S
   PIN VDD
@@ -54,8 +55,8 @@ MACRO vimux_mux2i_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
-        RECT 0.18 3.02 0.34 3.56 ;
-        RECT 4.26 3.02 4.42 3.56 ;
+        RECT 0.69 3.02 0.85 3.56 ;
+        RECT 3.75 3.02 3.91 3.56 ;
     END
   END VDD
   PIN VSS
@@ -65,22 +66,19 @@ MACRO vimux_mux2i_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.18 0.22 0.34 0.76 ;
-        RECT 4.26 0.22 4.42 0.76 ;
+        RECT 0.69 0.22 0.85 0.76 ;
+        RECT 3.75 0.22 3.91 0.76 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 1.15 2.02 1.53 2.18 ;
-        RECT 1.37 0.44 1.53 1.57 ;
         RECT 1.37 2.18 1.53 2.86 ;
         RECT 1.37 2.86 2.38 3.02 ;
-        RECT 1.53 0.44 3.75 0.6 ;
         RECT 2.22 0.84 2.38 2.86 ;
-        RECT 3.19 1.88 3.24 2.04 ;
-        RECT 3.24 1.88 3.45 2.12 ;
-        RECT 3.45 1.96 3.75 2.12 ;
-        RECT 3.75 0.44 3.91 2.6 ;
+        RECT 3.41 1.28 3.57 1.76 ;
+        RECT 3.57 1.6 4.26 1.76 ;
+        RECT 4.26 0.84 4.42 2.6 ;
   END
 END vimux_mux2i_1
 

@@ -652,12 +652,7 @@ def test_loosened_rule_values(loosened_rules):
         {k: v for k, v in load_rules(ROOT / "rules" / "sg13g2.toml").items() if k != "Cnt_c"}
 
 
-LOOSENED_MISS = ("library:fault:cnt_c_mux2i: with Cnt_c loosened, the sketch leaves S and SB of "
-                 "vimux_mux2i_1 unjoined, so its committed placement is left undecided")
-
-
-@pytest.mark.parametrize("cell", ["vimux_einv_1", pytest.param("vimux_mux2i_1", marks=pytest.mark.xfail(
-    strict=True, raises=PatchedBuildFailed, reason=LOOSENED_MISS))])
+@pytest.mark.parametrize("cell", LIBRARY)
 def test_loosened_rule_moves_layout(cell, builds, kit):
     template = kit[0]
     original = built_file("gds", cell, "gds")
@@ -709,3 +704,95 @@ def test_true_names_of_an_empty_model():
     solver = z3.SolverFor("QF_FD")
     assert solver.check() == z3.sat
     assert route._true_names(solver.model()) == set()
+
+
+# the sketch: nets joined without pins, then a way to a pin for each signal net
+
+
+def sketch_of(grid):
+    nets, neighbours = route._candidates(grid)
+    allowed = {(i, net) for i, e in enumerate(grid.elements) for net in e.candidates}
+    fixed = {(i, e.net) for i, e in enumerate(grid.elements) if e.net and e.kind not in route.OPTIONAL}
+    return nets, route._Sketch(grid, neighbours, route._roots(grid), allowed, fixed)
+
+
+@pytest.fixture(scope="module")
+def einv_grid(kit):
+    topology = cells.cell("vimux_einv_1")
+    kept = cli._placement(json.loads((ROOT / "cells" / "vimux_einv_1.place.json").read_text()))
+    return grid_for(topology, kept, kit)
+
+
+def test_pinned_reaches_each_pin(einv_grid):
+    nets, sketch = sketch_of(einv_grid)
+    joined = sketch.negotiate(nets, {}, None, route.SKETCH_ROUNDS)
+    assert set(joined) == set(nets)
+    elements = einv_grid.elements
+    # without an offset no landing is taken
+    assert not any(elements[i].kind == "landing" for shapes in joined.values() for i in shapes)
+    routes = sketch.pinned(joined, {}, 0)
+    assert routes is not None
+    assert sketch.run(nets, {}) == routes
+    for port in ("A", "EN", "Z"):
+        assert any(elements[i].kind == "landing" for i in routes[port]), port
+        assert joined[port] <= routes[port]
+    # each pin's way keeps clear of the other nets
+    for net, shapes in routes.items():
+        zone = sketch.zone(shapes)
+        assert not any(zone & other for name, other in routes.items() if name != net), net
+
+
+def test_pinned_without_landings_is_none(einv_grid):
+    nets, sketch = sketch_of(einv_grid)
+    joined = sketch.negotiate(nets, {}, None, route.SKETCH_ROUNDS)
+    sketch.pins = {}
+    assert all(sketch.pinned(joined, {}, k) is None for k in range(len(einv_grid.offsets)))
+
+
+def test_inverter_sketch_falls_back_to_negotiation(inverter_grid):
+    # the inverter's input joins nothing without its pin, and the pin ways taken one net after
+    # another fit at no offset here, so every offset is negotiated with its pins
+    nets, sketch = sketch_of(inverter_grid)
+    joined = sketch.negotiate(nets, {}, None, route.SKETCH_ROUNDS)
+    assert all(sketch.pinned(joined, {}, k) is None for k in range(len(inverter_grid.offsets)))
+    assert set(sketch.run(nets, {})) == set(nets)
+
+
+def test_overlapping_contacts_never_both(einv_grid):
+    elements = einv_grid.elements
+    conts = {i: e.shapes["cont"][0] for i, e in enumerate(elements) if "cont" in e.shapes}
+    close = {(i, j): fills for i, j, rule, fills in einv_grid.close}
+    touch = set(einv_grid.touch)
+    overlapping = same = 0
+    for i, a in conts.items():
+        for j, b in conts.items():
+            if i >= j:
+                continue
+            if a == b:
+                # one square, drawn from either element
+                same += 1
+                assert (i, j) in touch
+            elif route.touching(a, b) or route.box_distance(a, b) < nm(einv_grid.frame.rules["Cnt_b"]):
+                # two squares that would merge into a bar, or stand too near: never both
+                overlapping += route.touching(a, b)
+                assert close.get((i, j)) == (), (elements[i].name, elements[j].name)
+    assert same and overlapping
+
+
+def test_loose_pin_pieces():
+    def element(name, kind, box):
+        return route.Element(name, kind, {"M1": [box]}, None, None)
+
+    elements = [element("landing", "landing", (0, 0, 300, 160)),
+                element("wire", "edge", (200, 0, 600, 160)),
+                element("apart", "edge", (1000, 0, 1400, 160)),
+                element("landing2", "landing", (1300, 0, 1600, 160))]
+    # one piece holding a landing: nothing to cut
+    assert route._loose_pin_pieces(elements, {0: "A", 1: "A"}, ["A"]) == []
+    # a port in two pieces has both cut, whichever comes first in the routing
+    assert sorted(route._loose_pin_pieces(elements, {0: "A", 1: "A", 2: "A"}, ["A"]), key=str) == \
+        [("A", {0, 1}), ("A", {2})]
+    assert sorted(route._loose_pin_pieces(elements, {2: "A", 0: "A", 3: "A"}, ["A"]), key=str) == \
+        [("A", {0}), ("A", {2, 3})]
+    # a net that is no port is not looked at
+    assert route._loose_pin_pieces(elements, {0: "M", 2: "M"}, ["A"]) == []

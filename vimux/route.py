@@ -395,7 +395,12 @@ def _relate(grid, rules):
             for box_a in a.shapes[layer]:
                 for box_b in b.shapes[layer]:
                     space, rule = _spacing(layer, box_a, box_b, rules, rail)
-                    if touching(box_a, box_b):
+                    if layer == "cont" and box_a != box_b and box_distance(box_a, box_b) < space:
+                        # contacts that overlap would merge into a bar, which the rules
+                        # allow only at 0.34 um and more, so two are one square or apart
+                        key = (min(i, j), max(i, j), layer)
+                        close.setdefault(key, (rule, []))[1].append(None)
+                    elif touching(box_a, box_b):
                         touch.add((min(i, j), max(i, j)))
                         joined.add((min(i, j), max(i, j), layer))
                     elif box_distance(box_a, box_b) < space:
@@ -426,8 +431,8 @@ def _relate(grid, rules):
         if (i, j, layer) in joined:
             continue
         candidates = []
-        # a fill covers the gap, so it meets both shapes
-        for f in sorted(meets.get(i, set()) & meets.get(j, set())):
+        # a fill covers the gap, so it meets both shapes; no contact fills a gap between two
+        for f in sorted(meets.get(i, set()) & meets.get(j, set())) if layer != "cont" else ():
             element = elements[f]
             if layer not in element.shapes:
                 continue
@@ -703,7 +708,8 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
 
             small = [] if apart else _small_pieces(elements, drawn, least)
             thin = [] if apart else _thin_joins(elements, drawn, widths)
-            if not apart and not small and not thin:
+            split = [] if apart or small else _loose_pin_pieces(elements, drawn, signal_ports)
+            if not apart and not small and not thin and not split:
                 return status, model
             for net, piece, held in apart:
                 # a piece that holds a terminal or a landing reaches the root across the shapes around it
@@ -723,6 +729,12 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
                                if j not in piece and "M1" in elements[j].shapes and (j, net) in on})
                 cut(f"area:{net}", _implies(_and([on[i, net] for i in piece]),
                                             _or([on[j, net] for j in grow])))
+            # a pin's metal1 pieces join in metal1, or fewer of them are drawn
+            for net, piece in split:
+                grow = sorted({j for i in piece for j in neighbours[i]
+                               if j not in piece and "M1" in elements[j].shapes and (j, net) in on})
+                cut(f"pins:{net}", _implies(_and([on[i, net] for i in piece]),
+                                           _or([on[j, net] for j in grow])))
             text.flush()
         return z3.unknown, None
 
@@ -948,6 +960,11 @@ class _Sketch:
             joined = self.negotiate(nets, taken, None, rounds)
             if len(joined) < len(nets):
                 return {}
+            # the joined nets are kept, and each signal net gets a short way to a pin of its own
+            for offset in range(len(self.offsets)):
+                routes = self.pinned(joined, taken, offset)
+                if routes is not None:
+                    return routes
         best = {}
         for offset in range(len(self.offsets)):
             if fixed_offsets and offset not in fixed_offsets:
@@ -958,6 +975,26 @@ class _Sketch:
             if len(routes) > len(best):
                 best = routes
         return best
+
+    def pinned(self, joined, taken, offset):
+        """the joined nets with a way from each signal net to a pin at one cell offset, clear of
+        every other net, or None where a net finds none"""
+        routes = {net: set(shapes) for net, shapes in joined.items()}
+        elsewhere = {i for i, e in enumerate(self.elements) if e.offsets is not None and offset not in e.offsets}
+        for net in sorted(routes):
+            if net not in self.signal:
+                continue
+            own = {i for i, n in self.kept.items() if n == net}
+            others = {i for i, n in list(self.kept.items()) + list(taken.items()) if n != net}
+            for other, shapes in routes.items():
+                if other != net:
+                    others |= shapes
+            trail = self.search(net, own | routes[net], self.pins.get(net, set()),
+                                self.zone(others) | elsewhere, lambda j: 1)
+            if trail is None:
+                return None
+            routes[net] |= {i for i in trail if (i, net) in self.allowed and i not in self.fixed}
+        return routes
 
     def negotiate(self, nets, taken, offset, rounds):
         """shapes for the nets, around the shapes taken by others, negotiated over a few rounds in
@@ -1057,6 +1094,23 @@ def _thin_joins(elements, chosen, widths):
                                        for box in elements[i].shapes[layer]))
                 if group:
                     found.append((net, layer, group))
+    return found
+
+
+def _loose_pin_pieces(elements, chosen, ports):
+    """(net, element indices) of each metal1 piece of a signal port whose metal1 is in more than
+    one piece; a pin is one piece of metal1, so each of them must meet more metal1"""
+    found = []
+    for net in ports:
+        members = [i for i, n in chosen.items() if n == net and "M1" in elements[i].shapes]
+        pieces = list(_merged(elements, members, "M1").each())
+        if len(pieces) < 2:
+            continue
+        for polygon in pieces:
+            piece = {i for i in members
+                     if any(db.Region(db.Box(*box)).interacting(db.Region(polygon)).count()
+                            for box in elements[i].shapes["M1"])}
+            found.append((net, piece))
     return found
 
 

@@ -74,9 +74,9 @@ The router works on a lattice of optional shapes, each of which z3 may give to o
 | poly contacts | the three contact heights between the strips (0.26 um apart, so a split column takes one at the lowest and one at the highest), and the Metal1 rows in breaks |
 | via landings | the block router's grid, for each cell offset |
 
-Any net may take any free shape of the cell. An earlier version kept each net within two half pitches of its own gates and terminals, and with that limit the select nets of vimux_mux2i_1 could not reach the breaks they need. Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
+Any net may take any free shape of the cell. An earlier version kept each net within two half pitches of its own gates and terminals, and with that limit the select nets of vimux_mux2i_1 could not reach the breaks they need. Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Two contact squares that overlap without being one square, or stand closer than Cnt.b, are never both drawn: merged they would be a contact bar under CntB.a1's 0.34 um. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
 
-Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: on one placement of vimux_einv_1, z3 ran 120 to 220 s with integer or bit-vector depths and each time ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d and joins under M1.a or Gat.a are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. It joins the nets first without their pins, and only where that succeeds goes on to each cell offset with the pins. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. After the first model, up to three steps ask for fewer shapes, each with 20 rounds and without the sketch; a step that does not end in a joined model keeps the routing found before it. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: on one placement of vimux_einv_1, z3 ran 120 to 220 s with integer or bit-vector depths and each time ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d, joins under M1.a or Gat.a, and a signal port whose Metal1 is in more than one piece (a pin is one piece, and the drawing refuses more) are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. It joins the nets first without their pins, and only where that succeeds goes on to the cell offsets: at the first offset where each signal net, one after another, finds a way from its joined shapes to a pin clear of all other nets, those shapes are the sketch; where no offset gives that, each offset is negotiated again with the pins. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. After the first model, up to three steps ask for fewer shapes, each with 20 rounds and without the sketch; a step that does not end in a joined model keeps the routing found before it. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
 
 Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um). The template asks for two, and that row stays in signoff/pending.
 

@@ -96,7 +96,7 @@ The findings R1 to R18 of the design review of the architecture are listed below
      - The 4:1 tree at its least width of 15 sites has 0.06 um to spare and cannot reach its output inverter, so it needs 16 sites, and vimux_mux4_2 needs 19.
      - high
      - The capacity case is run at the width the placer reaches with the break rule, and its width and times are reported.
-     - tests/cases/tg_mux4_tree.toml; held by library:router:tg_mux4_tree, since CP-SAT does not prove its placement optimal within the deterministic limit
+     - tests/cases/tg_mux4_tree.toml; held by library:router:tg_mux4_tree: with a side break at each of its three select runs the placer reaches 18 sites, CP-SAT does not prove that width the least within the deterministic limit, and the tree is not routed
    * - R18
      - Each mux cell fails at its least width, and cuts of one placement and its mirror let reordered copies of a rejected placement return, so the tries of the six mux cells would take 836 to 2,584 core-s against the 1,200 core-s of the layout step.
      - high

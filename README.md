@@ -60,7 +60,7 @@ The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_
 
 ## Placer
 
-Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. A select pair's run never ends the row and has a break of at least one and a half pitches on each side, and where its inside node drives a gate elsewhere, the break on the side of that gate is two pitches wide. The outer columns of a split run are Metal1 walls, so each select gate end that leaves the run sideways needs a poly contact outside it, and a contact 0.255 um from a wall (a one-pitch break or a cell end) leaves 0.095 um of Metal1 space against M1.b's 0.18 um; a run in common-gate pairing crosses its two data nets instead, and each of them leaves on its own side. With this rule vimux_mux2i_1's least width is 10 sites, and its first placement routes. The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
+Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. A select pair's run never ends the row and has a break of at least one and a half pitches on each side, and where its inside node drives a gate elsewhere, the break on the side of that gate is two pitches wide. The outer columns of a split run are Metal1 walls, so each select gate end that leaves the run sideways needs a poly contact outside it, and a contact 0.255 um from a wall (a one-pitch break or a cell end) leaves 0.095 um of Metal1 space against M1.b's 0.18 um; a run in common-gate pairing crosses its two data nets instead, and each of them leaves on its own side. With this rule vimux_mux2i_1's least width is 10 sites, and its second placement routes (see Cells). The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
 
 ## Router
 
@@ -93,7 +93,7 @@ The central cells must pass every check and route in the block before the rest a
 | vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |
 
-In a search from an empty build (`python -m vimux place vimux_mux2i_1` on 2026-12-20, one process on an 8-core machine with other runs beside it), vimux_mux2i_1's first placement, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, routed in one try: CP-SAT 0.21 s, z3 113 s. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
+In a search from an empty build (`python -m vimux place vimux_mux2i_1` on 2026-12-20, pinned to two cores beside other runs), the first placement, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided within z3's rounds (185 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.54 s and z3 312 s in all. The same run for vimux_einv_1 took 5 tries at 6 sites, CP-SAT 0.34 s and z3 103 s. The routed placements are committed, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
 
 The rest of the core follows.
 

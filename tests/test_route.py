@@ -796,3 +796,21 @@ def test_loose_pin_pieces():
         [("A", {0}), ("A", {2, 3})]
     # a net that is no port is not looked at
     assert route._loose_pin_pieces(elements, {0: "M", 2: "M"}, ["A"]) == []
+
+
+WALL = ("library:router:freedom_cases: beside the wall no poly contact reaches the inputs, so the "
+        "sketch leaves them without a pin")
+
+
+@pytest.mark.xfail(strict=True, raises=route.RouteError, reason=WALL)
+def test_wall_case_routes_over_the_strap(kit):
+    topology = load(CASES / "wall_top.toml")
+    columns = place.pair_columns(topology)
+    index = {column.label: number for number, column in enumerate(columns)}
+    frame = generate.frame_for(topology, *kit)
+    placement = place.Placement((place.Slot(index["MP2+MN2"], True, True),
+                                 place.Slot(index["MP1+MN1"], True, True)), frame.sites(4))
+    assert place.fits(placement, columns)
+    routing = route.route(grid_for(topology, placement, kit))
+    rows = route.track_use(routing)
+    assert any("X" in nets for row, nets in rows.items() if row > frame.strip_contacts("p", 1.12)[0])

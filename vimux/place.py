@@ -330,9 +330,11 @@ class Placer:
 
         # a select run has a break of one and a half pitches or more on each side, so it never ends
         # the row, and a two-pitch break on a side where its inside node drives a gate
-        side = {s: model.NewBoolVar(f"side_break_{s}") for s in range(slot_count)}
-        for s in range(slot_count):
-            model.AddMaxEquality(side[s], [gap[b, s] for b in BREAKS if b >= SIDE_BREAK])
+        side = {}
+        if self.runs:
+            side = {s: model.NewBoolVar(f"side_break_{s}") for s in range(slot_count)}
+            for s in range(slot_count):
+                model.AddMaxEquality(side[s], [gap[b, s] for b in BREAKS if b >= SIDE_BREAK])
         for run, driven in self.runs:
             here = [model.NewBoolVar(f"run_{s}") for s in range(slot_count)]
             seen = [model.NewBoolVar(f"run_seen_{s}") for s in range(slot_count)]

@@ -724,17 +724,14 @@ def route(grid, resource_limit=RESOURCE_LIMIT, shrink=SHRINK_STEPS):
                 hint(sketch.run(loose, {i: net for i, net in chosen if net not in loose}))
             for net, layer, group in thin:
                 cut(f"width:{net}", _not(_and([on[i, net] for i in group])))
-            for net, piece in small:
-                grow = sorted({j for i in piece for j in neighbours[i]
-                               if j not in piece and "M1" in elements[j].shapes and (j, net) in on})
-                cut(f"area:{net}", _implies(_and([on[i, net] for i in piece]),
-                                            _or([on[j, net] for j in grow])))
-            # a pin's metal1 pieces join in metal1, or fewer of them are drawn
-            for net, piece in split:
-                grow = sorted({j for i in piece for j in neighbours[i]
-                               if j not in piece and "M1" in elements[j].shapes and (j, net) in on})
-                cut(f"pins:{net}", _implies(_and([on[i, net] for i in piece]),
-                                           _or([on[j, net] for j in grow])))
+            # a metal1 piece under the area rule, and each piece of a pin in more than one,
+            # meets more metal1 of its net or is not drawn whole
+            for group, pieces in (("area", small), ("pins", split)):
+                for net, piece in pieces:
+                    grow = sorted({j for i in piece for j in neighbours[i]
+                                   if j not in piece and "M1" in elements[j].shapes and (j, net) in on})
+                    cut(f"{group}:{net}", _implies(_and([on[i, net] for i in piece]),
+                                                   _or([on[j, net] for j in grow])))
             text.flush()
         return z3.unknown, None
 
@@ -976,11 +973,15 @@ class _Sketch:
                 best = routes
         return best
 
+    def elsewhere(self, offset):
+        """the shapes that a cell offset leaves out; with no offset, every shape that some offset does"""
+        return {i for i, e in enumerate(self.elements) if e.offsets is not None and offset not in e.offsets}
+
     def pinned(self, joined, taken, offset):
         """the joined nets with a way from each signal net to a pin at one cell offset, clear of
         every other net, or None where a net finds none"""
         routes = {net: set(shapes) for net, shapes in joined.items()}
-        elsewhere = {i for i, e in enumerate(self.elements) if e.offsets is not None and offset not in e.offsets}
+        elsewhere = self.elsewhere(offset)
         for net in sorted(routes):
             if net not in self.signal:
                 continue
@@ -1004,7 +1005,7 @@ class _Sketch:
         nets = sorted(nets, key=lambda n: (n not in SUPPLIES, n))
         hard = {}
         # with no offset, no shape that some offset leaves out is taken, and pins are not sought
-        elsewhere = {i for i, e in enumerate(self.elements) if e.offsets is not None and offset not in e.offsets}
+        elsewhere = self.elsewhere(offset)
         for net in nets:
             hard[net] = self.zone({i for i, n in list(self.kept.items()) + list(taken.items()) if n != net})
             hard[net] |= elsewhere
@@ -1097,33 +1098,27 @@ def _thin_joins(elements, chosen, widths):
     return found
 
 
+def _metal_pieces(elements, chosen, net):
+    """(merged polygon, element indices) of each joined metal1 piece of a net"""
+    members = [i for i, n in chosen.items() if n == net and "M1" in elements[i].shapes]
+    for polygon in _merged(elements, members, "M1").each():
+        yield polygon, {i for i in members
+                        if any(db.Region(db.Box(*box)).interacting(db.Region(polygon)).count()
+                               for box in elements[i].shapes["M1"])}
+
+
 def _loose_pin_pieces(elements, chosen, ports):
     """(net, element indices) of each metal1 piece of a signal port whose metal1 is in more than
     one piece; a pin is one piece of metal1, so each of them must meet more metal1"""
     found = []
     for net in ports:
-        members = [i for i, n in chosen.items() if n == net and "M1" in elements[i].shapes]
-        pieces = list(_merged(elements, members, "M1").each())
-        if len(pieces) < 2:
-            continue
-        for polygon in pieces:
-            piece = {i for i in members
-                     if any(db.Region(db.Box(*box)).interacting(db.Region(polygon)).count()
-                            for box in elements[i].shapes["M1"])}
-            found.append((net, piece))
+        pieces = [piece for _, piece in _metal_pieces(elements, chosen, net)]
+        if len(pieces) > 1:
+            found += [(net, piece) for piece in pieces]
     return found
 
 
 def _small_pieces(elements, chosen, least):
     """(net, element indices) of each joined metal1 piece whose merged area is under the rule"""
-    found = []
-    for net in sorted(set(chosen.values())):
-        members = [i for i, n in chosen.items() if n == net and "M1" in elements[i].shapes]
-        for polygon in _merged(elements, members, "M1").each():
-            if polygon.area() >= least:
-                continue
-            piece = {i for i in members
-                     if any(db.Region(db.Box(*box)).interacting(db.Region(polygon)).count()
-                            for box in elements[i].shapes["M1"])}
-            found.append((net, piece))
-    return found
+    return [(net, piece) for net in sorted(set(chosen.values()))
+            for polygon, piece in _metal_pieces(elements, chosen, net) if polygon.area() < least]

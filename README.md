@@ -93,7 +93,7 @@ The central cells must pass every check and route in the block before the rest a
 | vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |
 
-In a search from an empty build (`python -m vimux place vimux_mux2i_1` on 2026-12-20, pinned to two cores beside other runs), the first placement, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided within z3's rounds (185 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.54 s and z3 312 s in all. The same run for vimux_einv_1 took 5 tries at 6 sites, CP-SAT 0.34 s and z3 103 s. The routed placements are committed, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
+In a search from an empty build (`python -m vimux place vimux_mux2i_1` on 2026-12-20, pinned to two cores beside other runs), the first placement, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided within z3's rounds (185 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.54 s and z3 312 s in all. The same run for vimux_einv_1 took 6 tries at 6 sites, CP-SAT 0.46 s and z3 109 s. The routed placements are committed, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
 
 The rest of the core follows.
 

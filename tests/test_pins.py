@@ -80,12 +80,14 @@ def built_pins(cell, kit):
     return {name: points for name, points in landings(path, cell, *kit).items() if name not in SUPPLIES}
 
 
-def test_pins_cover_one_landing(kit):
-    for name, points in built_pins("vimux_einv_1", kit).items():
-        assert points, f"vimux_einv_1 pin {name} covers no Via1 landing"
+@pytest.mark.parametrize("cell", ["vimux_einv_1", "vimux_mux2i_1"])
+def test_pins_cover_one_landing(cell, kit):
+    for name, points in built_pins(cell, kit).items():
+        assert points, f"{cell} pin {name} covers no Via1 landing"
 
 
 @pytest.mark.xfail(strict=True, reason=TWO_LANDINGS)
-def test_pins_cover_two_landings(kit):
-    for name, points in built_pins("vimux_einv_1", kit).items():
-        assert len(points) >= 2, f"vimux_einv_1 pin {name} covers {len(points)} landings: {points}"
+@pytest.mark.parametrize("cell", ["vimux_einv_1", "vimux_mux2i_1"])
+def test_pins_cover_two_landings(cell, kit):
+    for name, points in built_pins(cell, kit).items():
+        assert len(points) >= 2, f"{cell} pin {name} covers {len(points)} landings: {points}"

@@ -1,4 +1,5 @@
 CELLS := vimux_einv_1 vimux_mux2i_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vimux.toml
@@ -8,7 +9,9 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
 VIMUX := $(PYTHON) -m vimux
-SOURCES := $(wildcard vimux/*.py) rules/sg13g2.toml
+# the layout steps do not read the views that follow extraction
+VIEW_SOURCES := vimux/characterise.py vimux/clash.py vimux/liberty.py vimux/logic.py vimux/schematic.py vimux/verilog.py
+SOURCES := $(filter-out $(VIEW_SOURCES),$(wildcard vimux/*.py)) rules/sg13g2.toml
 TIME = @start=$$(date +%s); trap 'echo "time $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
 PLACED := $(CELLS:%=build/place/%.json)
@@ -16,11 +19,20 @@ ROUTED := $(CELLS:%=build/route/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+FRAGMENTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
+LIBS := $(CORNERS:%=build/lib/vimux_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := vimux/characterise.py vimux/logic.py vimux/cells.py vimux/topology.py signoff/vimux.limits.toml
+# ngspice runs at once, one thread each
+JOBS ?= $(shell nproc)
 
-.PHONY: all template rules place route draw layout abstract lef views placements extract capacity test signoff check clean
+.PHONY: all template rules place route draw layout abstract lef views placements extract characterise model capacity test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout abstract
+	@$(MAKE) --no-print-directory extract
+	@$(MAKE) --no-print-directory characterise
+	@$(MAKE) --no-print-directory model
 
 template:
 	$(VIMUX) template
@@ -36,6 +48,8 @@ route: $(ROUTED)
 draw layout: $(GDS)
 abstract lef: $(LEF)
 extract: $(EXTRACTED)
+characterise: $(LIBS)
+model: $(VERILOG)
 
 build/place/%.json: $(SOURCES) $(wildcard cells/*.place.json)
 	$(TIME) $(VIMUX) place $*
@@ -52,9 +66,27 @@ build/lef/%.lef: build/gds/%.gds
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
 
-# copy the built abstracts into the committed views
-views: $(LEF)
+# one Liberty fragment for each cell and corner, so that a changed cell is characterised alone
+define corner_rules
+build/lib/$(1)/%.lib: build/extracted/%.spice build/lef/%.lef $$(CHARACTERISER)
+	$$(TIME) $$(VIMUX) characterise $$* --corner $(1) --jobs $$(JOBS)
+
+build/lib/vimux_$(1).lib: $$(CELLS:%=build/lib/$(1)/%.lib) vimux/liberty.py
+	$$(VIMUX) merge $(1) $$(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+# the delays come from the committed typical Liberty, so that verilog/ rebuilds exactly
+build/verilog/%.v: lib/vimux_typ_1p20V_25C.lib vimux/verilog.py vimux/cells.py
+	$(VIMUX) model $*
+
+# copy the built views into the committed ones; the Verilog follows the copied Liberty
+views: $(LEF) $(LIBS)
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	@$(MAKE) --no-print-directory model
+	cp $(VERILOG) verilog/
 
 # keep the routed placements beside the schematics, so that a clean build starts from them
 placements: $(PLACED)
@@ -71,7 +103,6 @@ signoff:
 	$(TIME) $(SIGNOFF) run $(CONFIG)
 
 check: all
-	@$(MAKE) --no-print-directory extract
 	@$(MAKE) --no-print-directory test
 	@$(MAKE) --no-print-directory signoff
 

@@ -10,9 +10,10 @@ Both commands are run from the repository root.
 
 | command | result |
 | --- | --- |
-| `make` | builds the library: build/gds/CELL.gds and build/lef/CELL.lef for every drawn cell |
+| `make` | builds the library: GDS, LEF, extracted netlist, Liberty at both corners and Verilog for every drawn cell |
 | `make check` | builds everything, runs pytest and ends with `signoff run signoff/vimux.toml` |
 | `make placements` | writes the accepted placement of each drawn cell to cells/CELL.place.json |
+| `make views` | copies the built LEF and Liberty into lef/ and lib/, then writes verilog/ from the copied Liberty |
 | `make capacity` | places and routes the router's capacity case, a transmission-gate 4:1 tree, with at most 4 tries; not part of `make check` |
 
 `make check` passes when the tests pass and signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which CI prints after each run.
@@ -29,7 +30,7 @@ Both commands are run from the repository root.
 | rsync | refreshes signoff/vimux.limits.toml from the shared lock, outside CI |
 | signoff | sign-off of the library, whose last line is the verdict |
 
-The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI at the versions that pyproject.toml pins (ortools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12, pytest 9.2.0), so that a new solver release cannot change a committed view. `bash .ci/run` installs exactly those into a virtual environment under HOME (or /tmp where HOME cannot be written), puts it first on PATH and then runs `make check`. The environment is kept out of the clone because signoff copies the whole project for each planted fault. The Makefile runs `python3 -m vimux` with PYTHONPATH set to the clone, so a patched copy runs its own sources.
+The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI at the versions that pyproject.toml pins (ortools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12, numpy 2.4.6, pytest 9.2.0), so that a new solver release cannot change a committed view. `bash .ci/run` installs exactly those into a virtual environment under HOME (or /tmp where HOME cannot be written), puts it first on PATH and then runs `make check`. The environment is kept out of the clone because signoff copies the whole project for each planted fault. The Makefile runs `python3 -m vimux` with PYTHONPATH set to the clone, so a patched copy runs its own sources.
 
 ## Data flow
 
@@ -44,8 +45,8 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | draw (layout) | klayout.db | build/gds/CELL.gds | now |
 | abstract (lef) | vimux | build/lef/CELL.lef, committed as lef/CELL.lef | now |
 | extract | `signoff extract` | build/extracted/CELL.spice | now |
-| characterise | ngspice | build/lib/vimux_CORNER.lib, committed as lib/ | later |
-| model | vimux | build/verilog/CELL.v, committed as verilog/ | later |
+| characterise | ngspice | build/lib/CORNER/CELL.lib, merged into build/lib/vimux_CORNER.lib, committed as lib/ | now |
+| model | vimux | build/verilog/CELL.v from the committed typical Liberty, committed as verilog/ | now |
 | datasheet | ngspice, vimux | doc/datasheets/CELL.rst | later |
 | block | OpenROAD-flow-scripts | build/block/6_final.odb and 6_final.gds | later |
 | study | Yosys, OpenSTA, OpenROAD | doc/synthesis.rst | later |
@@ -109,15 +110,47 @@ The rest of the core follows.
 
 Every cell that is not drawn has a row in signoff/pending.
 
+## Characterisation
+
+Each cell is characterised from the netlist that `signoff extract` writes (build/extracted/CELL.spice), with the kit's PSP models, at two corners.
+
+| corner | models | supply | temperature |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | tt | 1.20 V | 25 C |
+| slow_1p08V_125C | ss | 1.08 V | 125 C |
+
+The conventions are those of the kit's Liberty: delays from 50 % to 50 % of the supply, transitions from 20 % to 80 %, a linear input ramp whose 20 % to 80 % time is the table's slew, and 7 x 7 tables over input slews of 0.0186 to 2.5074 ns and loads of 0.001 to 0.3 pF at drive 1. Every load but the first scales with drive, as in sg13g2_inv_N. Times are in ns, capacitances in pF, internal energies in pJ and leakage in pW.
+
+The arcs follow from the function and three_state condition of the topology. For each input, every state of the other inputs in which the input moves the output is a side state. Where all side states move the output the same way, one arc without a condition holds the slowest of them. Where they move it both ways (the select pin of a mux), each way gets its own arc, with a `when` of its states. Each side state is simulated at the four corner points of the table, with windows of 7 ns (a probe whose output has not settled runs once more with 21 ns), and the state with the greatest delay summed over those points fills the table of that output edge. The same probe runs set each table point's windows and largest time step, by bilinear interpolation of the probe's delays and transitions, and a point whose output has not settled within 2 % of its rail runs again with three times the windows.
+
+One transient with one pulse gives both output edges. All points of one side state run in one ngspice process, which changes the pulse and the load with `alter` between transients. Each process has its own run folder under build/char/CORNER/CELL/ with a .spiceinit that sets `num_threads=1`, and `--jobs` processes run at once (make passes JOBS, the number of cores by default). A stop time on a whole number of time steps has ended ngspice with 'timestep too small' at its last point, so each stop time lies half a step past one.
+
+| figure | how it is measured |
+| --- | --- |
+| delay, transition | from the waveforms that ngspice writes, by linear interpolation between time points |
+| internal energy | supply energy over the edge's window, less leakage over that window, and less the load's C V^2 on an edge that charges it |
+| input capacitance | charge from the input's source over its swing, at the second slew and the second load, over every side state; `capacitance` is the mean of rise and fall |
+| leakage | an operating point for every input state, counting the power of every source, the input drivers too |
+| three-state capacitance | charge over swing of the output, driven by a ramp at the second slew while the cell holds it off, in every state of the data inputs |
+| input energy | pins that move no output: internal power of the input pin, with the state as its `when` |
+
+The enable arc starts with the output at the other rail from the one it is driven to. The disable arc is measured with the output held at mid-supply by a voltage source: its delay runs from the enable pin's 50 % crossing until the current that the output stage drives into that source has fallen to a tenth of its value before the edge, and its transition is the time that current takes to fall from 80 % to 20 %. The held output makes the disable tables the same at every load. On vimux_einv_1 the 0-to-Z delay is negative at the slowest slews, because the NMOS enable device is gated by EN itself and has let go of the output before EN reaches mid-supply. The supply energy of the disabling edge moves no output, so it is written as the internal power of the enable pin. signoff's arcs check does not simulate disable arcs or that energy, and tests/test_characterise.py compares both with separate ngspice decks.
+
+Each cell and corner is written as a fragment under build/lib/CORNER/, and `vimux merge` joins the fragments of a corner into build/lib/vimux_CORNER.lib, so a changed cell is characterised alone. A missing or garbled netlist, an ngspice error or an output that does not settle stops the characteriser with a message and no fragment.
+
+The Verilog model of each cell takes its function from the topology and its specify delays from the committed typical Liberty in lib/, at the second slew (0.0966 ns) and the second load of the cell's drive (0.0234 pF at drive 1), rounded to 1 ps. A rebuilt Liberty that differs from the committed one within signoff's 1 % therefore cannot move verilog/. A tri-state output has the six delays (t01, t10, t0z, tz1, t1z, tz0), where t01 and t10, which the enable pin cannot cause, repeat the enable delays.
+
 ## Repository
 
 | path | contents |
 | --- | --- |
-| vimux/ | the Python package: kit reader, topologies, placer, router, drawing and LEF writer |
+| vimux/ | the Python package: kit reader, topologies, placer, router, drawing, LEF writer, characteriser, Liberty reader and writer, Verilog writer |
 | cells/ | hand-written CDL schematic of each cell, and the generated placement of each drawn cell |
 | rules/ | rules/sg13g2.toml, generated from the kit deck, never edited |
 | scripts/ | the generator of the rule table |
 | lef/ | committed LEF abstracts, compared with build/lef/ by signoff |
+| lib/ | committed Liberty, vimux_typ_1p20V_25C.lib and vimux_slow_1p08V_125C.lib, compared with build/lib/ by signoff |
+| verilog/ | committed Verilog models, compared with build/verilog/ by signoff |
 | signoff/ | vimux.toml, vimux.limits.toml (a copy of the locked limits, never edited) and pending |
 | tests/ | pytest tests |
 | tests/cases/ | inputs written for the tests |

@@ -35,6 +35,14 @@ def test_edge_against_hand_calculation():
     assert edge.settled
 
 
+@pytest.mark.parametrize("off, settled", [(0.019, True), (0.021, False)])
+def test_settled_within_two_percent_of_the_rail(off, settled):
+    waves = ramps()
+    waves["v(z)"] = waves["v(z)"] + off * 1.2
+    edge = characterise.measure_edge(waves, "a", "z", 1.2, 0.0, 1e-9, True, False, True)
+    assert edge.settled is settled
+
+
 def test_edge_of_the_wrong_sense_is_not_found():
     # the output falls, so looking for a rise must give nothing rather than the fall
     edge = characterise.measure_edge(ramps(), "a", "z", 1.2, 0.0, 1e-9, True, True, True)

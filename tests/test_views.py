@@ -68,6 +68,14 @@ def test_stack_of_the_wrong_width_fails():
     assert len(faults) == 1 and "MP_E" in faults[0]
 
 
+def test_stack_just_off_the_kit_width_fails(tmp_path):
+    path = tmp_path / "einv.cdl"
+    path.write_text(Path("cells/vimux_einv_1.cdl").read_text().replace("MN_E NX EN VSS VSS sg13_lv_nmos m=1 w=740.00n",
+                                                                       "MN_E NX EN VSS VSS sg13_lv_nmos m=1 w=745.00n"))
+    faults = schematic.sizing_faults(path, "vimux_einv_1", ["Z"], 1, schematic.unit_widths(1))
+    assert len(faults) == 1 and "MN_E" in faults[0]
+
+
 def test_stack_is_the_last_stage():
     ports, devices = schematic.read("cells/vimux_einv_1.cdl", "vimux_einv_1")
     assert [d.name for d in schematic.last_stage(ports, devices, "Z")] == ["MN_A", "MN_E", "MP_A", "MP_E"]

@@ -136,6 +136,8 @@ One transient with one pulse gives both output edges. All points of one side sta
 
 The enable arc starts with the output at the other rail from the one it is driven to. The disable arc is measured with the output held at mid-supply by a voltage source: its delay runs from the enable pin's 50 % crossing until the current that the output stage drives into that source has fallen to a tenth of its value before the edge, and its transition is the time that current takes to fall from 80 % to 20 %. The held output makes the disable tables the same at every load. On vimux_einv_1 the 0-to-Z delay is negative at the slowest slews, because the NMOS enable device is gated by EN itself and has let go of the output before EN reaches mid-supply. The supply energy of the disabling edge moves no output, so it is written as the internal power of the enable pin. signoff's arcs check does not simulate disable arcs or that energy, and tests/test_characterise.py compares both with separate ngspice decks.
 
+A cell whose function and pins are those of a kit family shares that family's cell_footprint (mux2, mux4), so that OpenROAD's resizer can swap it for a kit cell of another drive. vimux_mux2i_1 (footprint mux2i) and vimux_einv_1 (einv, active-high enable) have no such kit family.
+
 Each cell and corner is written as a fragment under build/lib/CORNER/, and `vimux merge` joins the fragments of a corner into build/lib/vimux_CORNER.lib, so a changed cell is characterised alone. A missing or garbled netlist, an ngspice error or an output that does not settle stops the characteriser with a message and no fragment.
 
 The Verilog model of each cell takes its function from the topology and its specify delays from the committed typical Liberty in lib/, at the second slew (0.0966 ns) and the second load of the cell's drive (0.0234 pF at drive 1), rounded to 1 ps. A rebuilt Liberty that differs from the committed one within signoff's 1 % therefore cannot move verilog/. A tri-state output has the six delays (t01, t10, t0z, tz1, t1z, tz0), where t01 and t10, which the enable pin cannot cause, repeat the enable delays.

@@ -22,7 +22,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 LIBS := $(CORNERS:%=build/lib/vimux_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-CHARACTERISER := vimux/characterise.py vimux/logic.py vimux/cells.py vimux/topology.py signoff/vimux.limits.toml
+CHARACTERISER := vimux/characterise.py vimux/logic.py vimux/kit.py vimux/cells.py vimux/topology.py signoff/vimux.limits.toml
 # ngspice runs at once, one thread each
 JOBS ?= $(shell nproc)
 

@@ -301,8 +301,11 @@ def test_pin_capacitance_against_gate_area(typical):
 
 
 def test_off_capacitance_against_small_signal(typical, corner, tmp_path):
-    values = [second("second_off_capacitance.sp", tmp_path / f"a{a}", corner, a=a * corner.vdd)[0]
-              for a in (0, 1) if (tmp_path / f"a{a}").mkdir() is None]
+    values = []
+    for a in (0, 1):
+        folder = tmp_path / f"a{a}"
+        folder.mkdir()
+        values.append(second("second_off_capacitance.sp", folder, corner, a=a * corner.vdd)[0])
     small_signal = sum(values) / len(values) * 1e12
     measured = float(typical.first("pin", "Z").attributes["capacitance"])
     assert 0.75 < measured / small_signal < 1.3

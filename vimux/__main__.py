@@ -196,12 +196,17 @@ def _area(name):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
+def _corner(name):
+    corners = characterise.corners()
+    if name not in corners:
+        raise characterise.CharacteriseError(f"no corner {name} in {characterise.LIMITS}")
+    return corners[name]
+
+
 def do_characterise(args):
     topology = _topology(args.cell)
     name = topology.name
-    corner = characterise.corners()[args.corner] if args.corner in characterise.corners() else None
-    if corner is None:
-        raise characterise.CharacteriseError(f"no corner {args.corner} in {characterise.LIMITS}")
+    corner = _corner(args.corner)
     started = time.perf_counter()
     work = BUILD / "char" / corner.name / name
     tables = characterise.characterise(topology, corner, BUILD / "extracted" / f"{name}.spice", work,
@@ -217,10 +222,7 @@ def do_characterise(args):
 
 
 def do_merge(args):
-    corners = characterise.corners()
-    if args.corner not in corners:
-        raise characterise.CharacteriseError(f"no corner {args.corner} in {characterise.LIMITS}")
-    corner = corners[args.corner]
+    corner = _corner(args.corner)
     library = f"vimux_{corner.name}"
     drives = {}
     parts = []

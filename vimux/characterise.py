@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import logic
+from . import kit, logic
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
@@ -25,8 +24,9 @@ SETTLED = 0.02
 # a disabled output is released when its stage drives a tenth of the current it drove before
 RELEASED = 0.1
 
-# the table point of the pin capacitances, also the point of the Verilog delays
+# the table point of the pin capacitances, the last of the probe points
 CAPACITANCE_POINT = (1, 1)
+CAPACITANCE_PROBE = 4
 PROBE_WINDOW_NS = 7.0
 CAPACITANCE_WINDOW_NS = 2.0
 PROBE_STEP_NS = 0.01
@@ -112,20 +112,25 @@ class Arc:
     runs: dict = field(default_factory=dict)    # output edge -> runs whose event gives it
 
 
+def output_value(topology, output):
+    """the output's value, 0, 1 or 'z', as a function of an input state"""
+    function = logic.Expression(topology.functions[output])
+    three_state = topology.three_state.get(output)
+    three_state = logic.Expression(three_state) if three_state else None
+
+    def value(state):
+        if three_state is not None and three_state(state):
+            return "z"
+        return int(function(state))
+    return value
+
+
 def arcs(topology):
     """timing arcs of every output and the runs that measure them"""
     found = []
     inputs = list(topology.inputs)
     for output in topology.outputs:
-        function = logic.Expression(topology.functions[output])
-        three_state = topology.three_state.get(output)
-        three_state = logic.Expression(three_state) if three_state else None
-
-        def value(state):
-            if three_state is not None and three_state(state):
-                return "z"
-            return int(function(state))
-
+        value = output_value(topology, output)
         for pin in inputs:
             others = [p for p in inputs if p != pin]
             by_sense = {}
@@ -187,10 +192,10 @@ def slowest(candidates, delays):
 # decks
 
 def model_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2"
+    try:
+        folder = kit.kit_dir("ihp-sg13g2")
+    except kit.KitError as error:
+        raise CharacteriseError(str(error))
     if not (folder / MODELS / "cornerMOSlv.lib").is_file():
         raise CharacteriseError(f"{folder / MODELS}/cornerMOSlv.lib is missing")
     return folder
@@ -384,7 +389,7 @@ class Edge:
     duration: float = 0.0     # s, the window
 
 
-def measure_edge(waves, pin, output, vdd, start, stop, input_rising, output_rising, enable_edge):
+def measure_edge(waves, pin, output, vdd, start, stop, input_rising, output_rising, timed):
     time = waves["time"]
     vin = waves[f"v({pin})"]
     vout = waves[f"v({output})"]
@@ -393,7 +398,7 @@ def measure_edge(waves, pin, output, vdd, start, stop, input_rising, output_risi
         raise CharacteriseError(f"the input {pin} does not cross {DELAY_LEVEL * vdd:g} V after {start:g} s")
     delay = slew = None
     target = vdd if output_rising else 0.0
-    if enable_edge is not False:
+    if timed:
         out_middle = crossing(time, vout, DELAY_LEVEL * vdd, start, output_rising)
         first = crossing(time, vout, (SLEW_LOW if output_rising else SLEW_HIGH) * vdd, start, output_rising)
         if out_middle is not None:
@@ -403,7 +408,7 @@ def measure_edge(waves, pin, output, vdd, start, stop, input_rising, output_risi
             if last is not None:
                 slew = last - first
     end_value = float(numpy.interp(stop, time, vout))
-    settled = abs(end_value - target) <= SETTLED * vdd if enable_edge is not False else True
+    settled = abs(end_value - target) <= SETTLED * vdd if timed else True
     # ngspice gives the current into a source's positive node, so a supply's delivered current is its negative
     energy = -vdd * integral(time, waves["i(vdd)"], start, stop)
     charge = -integral(time, waves["i(vin)"], start, stop)
@@ -506,32 +511,31 @@ def settle_time(edge, point):
     return r / 2 + edge.delay * 1e9 + edge.slew * 1e9 / 2 + tail
 
 
+def _bilinear(t, u, w):
+    # corners in the order of probe_points: (slew, load) low-low, low-high, high-low, high-high
+    return t[0] * (1 - u) * (1 - w) + t[1] * (1 - u) * w + t[2] * u * (1 - w) + t[3] * u * w
+
+
 def windows(probe, slews, loads_):
-    """each table point's two windows, from the probe's four corners, bilinear in slew and load"""
+    """each table point's two windows and its largest step, from the probe's four corners"""
     corners_ = probe.edges[:4]
+    measured = [e.slew for edges in corners_ for e in edges if e.slew is not None]
+    fastest = min(measured) if measured else None
     out = {}
     for slew in slews:
         for load in loads_:
             u = (slew - slews[0]) / (slews[-1] - slews[0])
             w = (load - loads_[0]) / (loads_[-1] - loads_[0])
             halves = []
-            # the step follows the faster of the ramp and the output's own edges
-            fastest = min(e.slew for edges in corners_ for e in edges if e.slew is not None) \
-                if any(e.slew is not None for edges in corners_ for e in edges) else None
             for number in (0, 1):
                 t = [settle_time(edges[number], p) for edges, p in zip(corners_, probe.points[:4])]
-                value = (t[0] * (1 - u) * (1 - w) + t[1] * (1 - u) * w + t[2] * u * (1 - w) + t[3] * u * w)
-                halves.append(max(1.5 * value + 0.05, ramp(slew) + 0.1))
+                halves.append(max(1.5 * _bilinear(t, u, w) + 0.05, ramp(slew) + 0.1))
+            # the step follows the output's own edges, and never drops below a twentieth of the fastest
             step = 0.0
             if fastest is not None:
-                slews_out = []
-                for number in (0, 1):
-                    t = [edges[number].slew for edges in corners_]
-                    if None in t:
-                        continue
-                    slews_out.append(t[0] * (1 - u) * (1 - w) + t[1] * (1 - u) * w + t[2] * u * (1 - w)
-                                     + t[3] * u * w)
-                step = max(min(slews_out) * 1e9 / 20, fastest * 1e9 / 20) if slews_out else fastest * 1e9 / 20
+                slews_out = [_bilinear([edges[number].slew for edges in corners_], u, w) for number in (0, 1)
+                             if all(edges[number].slew is not None for edges in corners_)]
+                step = max(min(slews_out), fastest) * 1e9 / 20 if slews_out else fastest * 1e9 / 20
             out[(slew, load)] = Point(slew, load, halves[0], halves[1], step)
     return out
 
@@ -540,27 +544,18 @@ def passive_runs(topology):
     """runs in which a pin moves and no output does, for the input pins' own energy"""
     runs = []
     inputs = list(topology.inputs)
+    values = [output_value(topology, output) for output in topology.outputs]
     for pin in inputs:
         others = [p for p in inputs if p != pin]
         for state in logic.states(others):
-            quiet = True
-            for output in topology.outputs:
-                function = logic.Expression(topology.functions[output])
-                three = topology.three_state.get(output)
-                three = logic.Expression(three) if three else None
-
-                def value(s):
-                    return "z" if three is not None and three(s) else int(function(s))
-                if value({**state, pin: 0}) != value({**state, pin: 1}):
-                    quiet = False
-            if quiet:
+            if all(value({**state, pin: 0}) == value({**state, pin: 1}) for value in values):
                 runs.append(Run(topology.outputs[0], pin, tuple(state.items()), 0,
                                 (Event("passive", "rise"), Event("passive", "fall"))))
     return runs
 
 
 def static_deck(cell, ports, netlist, corner, topology, folder):
-    """leakage of every input state, and each three-state output's capacitance while off"""
+    """leakage of every input state, one operating point each"""
     v = corner.vdd
     inputs = list(topology.inputs)
     lines = _head(f"{cell} leakage {corner.name}", netlist, corner)
@@ -666,11 +661,6 @@ def _event_index(run, kind, edge):
 
 
 ARC_EVENT = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
-
-
-def _disable_edge(run, edge):
-    # a disable arc's rise is 0 to Z, left by a run whose enable edge fell
-    return run.events[1].edge == ("fall" if edge == "rise" else "rise")
 
 
 def characterise(topology, corner, netlist, work, jobs=1, log=print):
@@ -877,6 +867,22 @@ def internal_energy(edge, point, run, number, vdd, leak, charges_load):
     return energy * 1e12
 
 
+def _capacitance(rises, falls):
+    rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
+    return [f"      capacitance : {_f((rise + fall) / 2)};",
+            f"      rise_capacitance : {_f(rise)};",
+            f"      rise_capacitance_range ({_f(min(rises))}, {_f(max(rises))});",
+            f"      fall_capacitance : {_f(fall)};",
+            f"      fall_capacitance_range ({_f(min(falls))}, {_f(max(falls))});"]
+
+
+def _passive(edge, slews, values):
+    return [f"        {edge}_power (vimux_passive) {{",
+            f'          index_1 ("{", ".join(_f(s) for s in slews)}");',
+            f'          values ("{", ".join(_f(v) for v in values)}");',
+            "        }"]
+
+
 def fragment(topology, corner, tables, area, strength):
     cell = topology.name
     vdd = corner.vdd
@@ -897,14 +903,8 @@ def fragment(topology, corner, tables, area, strength):
                   "      direction : output;",
                   f'      function : "{topology.functions[output]}";']
         if output in topology.three_state:
-            rises, falls = tables.off_capacitance[output]
-            rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
-            lines += [f'      three_state : "{topology.three_state[output]}";',
-                      f"      capacitance : {_f((rise + fall) / 2)};",
-                      f"      rise_capacitance : {_f(rise)};",
-                      f"      rise_capacitance_range ({_f(min(rises))}, {_f(max(rises))});",
-                      f"      fall_capacitance : {_f(fall)};",
-                      f"      fall_capacitance_range ({_f(min(falls))}, {_f(max(falls))});"]
+            lines.append(f'      three_state : "{topology.three_state[output]}";')
+            lines += _capacitance(*tables.off_capacitance[output])
         lines += [f"      max_capacitance : {_f(tables.loads[-1])};",
                   f"      min_capacitance : {_f(tables.loads[0])};"]
         powers = []
@@ -948,20 +948,13 @@ def fragment(topology, corner, tables, area, strength):
         for run, result in list(tables.probes.items()) + list(tables.passive.items()):
             if run.pin != pin:
                 continue
-            index = 4 if run in tables.probes else CAPACITANCE_POINT[0]
+            index = CAPACITANCE_PROBE if run in tables.probes else CAPACITANCE_POINT[0]
             edges = result.edges[index]
             first_rising = run.start == 0
             for number, edge in enumerate(edges):
                 rising = first_rising if number == 0 else not first_rising
                 (rises if rising else falls).append(abs(edge.charge) / vdd * 1e12)
-        rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
-        lines += [f"    pin ({pin}) {{",
-                  "      direction : input;",
-                  f"      capacitance : {_f((rise + fall) / 2)};",
-                  f"      rise_capacitance : {_f(rise)};",
-                  f"      rise_capacitance_range ({_f(min(rises))}, {_f(max(rises))});",
-                  f"      fall_capacitance : {_f(fall)};",
-                  f"      fall_capacitance_range ({_f(min(falls))}, {_f(max(falls))});",
+        lines += [f"    pin ({pin}) {{", "      direction : input;", *_capacitance(rises, falls),
                   f"      max_transition : {_f(tables.slews[-1])};"]
         disabling = [(run, result) for run, result in tables.results.items()
                      if run.pin == pin and not run.held and run.events[1].kind == "disable"]
@@ -976,23 +969,15 @@ def fragment(topology, corner, tables, area, strength):
                 values.append(sum(energies) / len(energies))
             lines.append("      internal_power () {")
             for edge in ("rise", "fall"):
-                row = values if (edge == "rise") == off_rising else [0.0] * len(values)
-                lines += [f"        {edge}_power (vimux_passive) {{",
-                          f'          index_1 ("{", ".join(_f(s) for s in tables.slews)}");',
-                          f'          values ("{", ".join(_f(v) for v in row)}");',
-                          "        }"]
+                lines += _passive(edge, tables.slews, values if (edge == "rise") == off_rising else [0.0] * len(values))
             lines.append("      }")
         for run, result in tables.passive.items():
             if run.pin != pin:
                 continue
             lines += ["      internal_power () {", f'        when : "{logic.condition(dict(run.state))}";']
             for number, edge in enumerate(("rise", "fall")):
-                values = [internal_energy(e[number], p, run, number, vdd, leak, False)
-                          for p, e in zip(result.points, result.edges)]
-                lines += [f"        {edge}_power (vimux_passive) {{",
-                          f'          index_1 ("{", ".join(_f(s) for s in tables.slews)}");',
-                          f'          values ("{", ".join(_f(v) for v in values)}");',
-                          "        }"]
+                lines += _passive(edge, tables.slews, [internal_energy(e[number], p, run, number, vdd, leak, False)
+                                                       for p, e in zip(result.points, result.edges)])
             lines.append("      }")
         lines.append("    }")
     lines += ["  }", ""]

@@ -1,5 +1,3 @@
-import re
-
 from . import characterise, liberty, logic
 
 # the table point of every specify delay: the second slew and the second load of the cell's drive
@@ -11,8 +9,9 @@ class VerilogError(Exception):
 
 
 def _expression(text):
-    # Liberty and topology functions use the same operators as Verilog's bitwise ones, less the negation
-    return logic.Expression(text) and re.sub(r"!", "~", text)
+    # parsed first, so that a function that cannot be read is refused; the operators are Verilog's but for !
+    logic.Expression(text)
+    return text.replace("!", "~")
 
 
 def delay(cell_group, output, pin, kind, edge, when=None, table_kind="cell"):

@@ -6,7 +6,10 @@ import pytest
 from vimux import cells, characterise, clash, liberty, schematic, verilog
 
 CASES = Path(__file__).parent / "cases"
-LIBRARY = list(cells.CELLS)
+TOPOLOGIES = list(cells.CELLS)
+# the drawn cells, which have committed views, are the Makefile's
+LIBRARY = re.search(r"^CELLS := (.*)$", Path("Makefile").read_text(), re.M).group(1).split()
+BUFFERED = ["vimux_mux2_4", "vimux_mux4_2"]
 TYPICAL = Path("lib/vimux_typ_1p20V_25C.lib")
 
 
@@ -18,7 +21,7 @@ def kit_liberty():
 
 
 def test_no_cell_repeats_the_kit(kit_liberty):
-    assert clash.clashes([clash.of_topology(cells.cell(name)) for name in LIBRARY], kit_liberty) == []
+    assert clash.clashes([clash.of_topology(cells.cell(name)) for name in TOPOLOGIES], kit_liberty) == []
 
 
 @pytest.mark.parametrize("case", ["clash/ebufn_4.toml", "clash/ebufn_4_renamed.toml"])
@@ -54,7 +57,7 @@ def test_unknown_kit_fails():
 
 # sizing from each schematic
 
-@pytest.mark.parametrize("cell", LIBRARY)
+@pytest.mark.parametrize("cell", TOPOLOGIES)
 def test_last_stage_has_the_widths_of_the_kit_inverter(cell):
     strength = characterise.drive(cell)
     topology = cells.cell(cell)
@@ -79,6 +82,77 @@ def test_stack_just_off_the_kit_width_fails(tmp_path):
 def test_stack_is_the_last_stage():
     ports, devices = schematic.read("cells/vimux_einv_1.cdl", "vimux_einv_1")
     assert [d.name for d in schematic.last_stage(ports, devices, "Z")] == ["MN_A", "MN_E", "MP_A", "MP_E"]
+
+
+def fingered(text, name, count, width):
+    """the schematic with one device written as count fingers of the given width"""
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    words = line.split()
+    fingers = [" ".join([f"{name}_{index}", *words[1:6], f"m=1 w={width} l=130.00n ng=1"]) for index in range(count)]
+    return text.replace(line, "\n".join(fingers))
+
+
+def test_fingers_of_a_stage_are_added(tmp_path):
+    text = Path("cells/vimux_mux2_4.cdl").read_text()
+    for name, count, width in (("MP_X", 4, "1.12u"), ("MN_X", 4, "740.00n"), ("MP_XB", 2, "1.12u"), ("MN_XB", 2, "740.00n")):
+        text = fingered(text, name, count, width)
+    path = tmp_path / "fingers.cdl"
+    path.write_text(text)
+    assert schematic.sizing_faults(path, "vimux_mux2_4", ["X"], 4, schematic.unit_widths(4)) == []
+    assert schematic.buffer_faults(path, "vimux_mux2_4", ["X"]) == []
+
+    # a finger short
+    path.write_text(text.replace("MP_X_3 X XB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1\n", ""))
+    faults = schematic.sizing_faults(path, "vimux_mux2_4", ["X"], 4, schematic.unit_widths(4))
+    assert faults == ["vimux_mux2_4: MP_X_0+MP_X_1+MP_X_2 is 3.36 um wide, sg13g2_inv_4's pmos is 4.48 um"]
+    assert len(schematic.buffer_faults(path, "vimux_mux2_4", ["X"])) == 1
+
+
+def test_stack_of_fingers_is_the_last_stage(tmp_path):
+    text = Path("cells/vimux_einv_1.cdl").read_text()
+    for name, width in (("MP_A", "560.00n"), ("MP_E", "560.00n"), ("MN_A", "370.00n"), ("MN_E", "370.00n")):
+        text = fingered(text, name, 2, width)
+    path = tmp_path / "einv.cdl"
+    path.write_text(text)
+    ports, devices = schematic.read(path, "vimux_einv_1")
+    assert len(schematic.last_stage(ports, devices, "Z")) == 8
+    assert schematic.sizing_faults(path, "vimux_einv_1", ["Z"], 1, schematic.unit_widths(1)) == []
+
+
+# output buffer ratio
+
+@pytest.mark.parametrize("cell", BUFFERED)
+def test_first_buffer_inverter_is_half_the_second(cell):
+    assert schematic.buffer_faults(f"cells/{cell}.cdl", cell, cells.cell(cell).outputs) == []
+
+
+def test_equal_buffer_inverters_fail():
+    faults = schematic.buffer_faults(CASES / "mux2_4_equal_buffer.cdl", "vimux_mux2_4", ["X"])
+    assert faults == ["vimux_mux2_4: the nmos of the inverter onto XB is 2.96 um wide, not half of the 2.96 um onto X",
+                      "vimux_mux2_4: the pmos of the inverter onto XB is 4.48 um wide, not half of the 4.48 um onto X"]
+    # the last stage alone is still that of sg13g2_inv_4
+    assert schematic.sizing_faults(CASES / "mux2_4_equal_buffer.cdl", "vimux_mux2_4", ["X"], 4,
+                                   schematic.unit_widths(4)) == []
+
+
+def test_unbuffered_cell_has_no_buffer():
+    faults = schematic.buffer_faults("cells/vimux_mux2i_1.cdl", "vimux_mux2i_1", ["Y"])
+    assert faults == ["vimux_mux2i_1: M, the input of the inverter onto Y, is not driven by an inverter"]
+    faults = schematic.buffer_faults("cells/vimux_einv_1.cdl", "vimux_einv_1", ["Z"])
+    assert faults == ["vimux_einv_1: Z is not driven by an inverter"]
+
+
+def test_buffer_of_a_missing_or_garbled_schematic_fails(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="no such schematic"):
+        schematic.buffer_faults(tmp_path / "none.cdl", "vimux_mux2_4", ["X"])
+    text = Path("cells/vimux_mux2_4.cdl").read_text()
+    path = tmp_path / "garbled.cdl"
+    path.write_text(text[:text.index("MN_X X XB") + len("MN_X X XB")])
+    with pytest.raises(schematic.SchematicError, match="MN_X has too few terminals"):
+        schematic.buffer_faults(path, "vimux_mux2_4", ["X"])
+    path.write_text(text.replace(".ENDS", ""))
+    with pytest.raises(schematic.SchematicError, match="not closed"):
+        schematic.buffer_faults(path, "vimux_mux2_4", ["X"])
 
 
 def test_broken_schematic_fails(tmp_path):

@@ -12,6 +12,18 @@ def p(name, gate, source, drain, drive=1, width=None):
     return Device(name, "p", gate, source, drain, width or round(PMOS_UNIT * drive, 3))
 
 
+def inverter(output, gate, drive=1):
+    """an inverter onto output at drive N, as N fingers of unit width named MP_X_0, MN_X_0 and on,
+    or MP_X and MN_X at drive 1"""
+    if drive == 1:
+        return p(f"MP_{output}", gate, "VDD", output), n(f"MN_{output}", gate, "VSS", output)
+    fingers = ()
+    for index in range(drive):
+        fingers += (p(f"MP_{output}_{index}", gate, "VDD", output),
+                    n(f"MN_{output}_{index}", gate, "VSS", output))
+    return fingers
+
+
 def einv_1():
     # enable devices at the rails and the data pair at the output, as the kit's tri-states
     return Topology(
@@ -40,7 +52,48 @@ def mux2i_1():
         {"Y": "!((S&A1)|(!S&A0))"})
 
 
-CELLS = {"vimux_einv_1": einv_1, "vimux_mux2i_1": mux2i_1}
+def mux2_4():
+    # transmission gates into node M, then a buffer of drive 2 and drive 4 onto X
+    return Topology(
+        "vimux_mux2_4", ("A0", "A1", "S"), ("X",),
+        (p("MP_S", "S", "VDD", "SB"),
+         n("MN_S", "S", "VSS", "SB"),
+         p("MP_T0", "S", "A0", "M"),
+         n("MN_T0", "SB", "A0", "M"),
+         p("MP_T1", "SB", "A1", "M"),
+         n("MN_T1", "S", "A1", "M"),
+         *inverter("XB", "M", 2),
+         *inverter("X", "XB", 4)),
+        {"X": "(S&A1)|(!S&A0)"})
+
+
+def mux4_2():
+    # a tree of transmission gates, S0 choosing within each pair and S1 between the pairs,
+    # then a buffer of drive 1 and drive 2 onto X
+    return Topology(
+        "vimux_mux4_2", ("A0", "A1", "A2", "A3", "S0", "S1"), ("X",),
+        (p("MP_S0", "S0", "VDD", "S0B"),
+         n("MN_S0", "S0", "VSS", "S0B"),
+         p("MP_S1", "S1", "VDD", "S1B"),
+         n("MN_S1", "S1", "VSS", "S1B"),
+         p("MP_A0", "S0", "A0", "N01"),
+         n("MN_A0", "S0B", "A0", "N01"),
+         p("MP_A1", "S0B", "A1", "N01"),
+         n("MN_A1", "S0", "A1", "N01"),
+         p("MP_A2", "S0", "A2", "N23"),
+         n("MN_A2", "S0B", "A2", "N23"),
+         p("MP_A3", "S0B", "A3", "N23"),
+         n("MN_A3", "S0", "A3", "N23"),
+         p("MP_B0", "S1", "N01", "M"),
+         n("MN_B0", "S1B", "N01", "M"),
+         p("MP_B1", "S1B", "N23", "M"),
+         n("MN_B1", "S1", "N23", "M"),
+         *inverter("XB", "M", 1),
+         *inverter("X", "XB", 2)),
+        {"X": "(!S1&!S0&A0)|(!S1&S0&A1)|(S1&!S0&A2)|(S1&S0&A3)"})
+
+
+CELLS = {"vimux_einv_1": einv_1, "vimux_mux2i_1": mux2i_1, "vimux_mux2_4": mux2_4, "vimux_mux4_2": mux4_2}
 
 
 def cell(name):

@@ -176,6 +176,18 @@ def select_runs(topology, columns):
     return runs
 
 
+def alike(columns):
+    """for each column, the columns whose devices are identical fingers of its own, itself included"""
+    def signature(column):
+        return tuple(None if d is None else (d.kind, d.gate, d.source, d.drain, d.width, d.length)
+                     for d in (column.p, column.n))
+
+    groups = {}
+    for index, column in enumerate(columns):
+        groups.setdefault(signature(column), []).append(index)
+    return [tuple(groups[signature(column)]) for column in columns]
+
+
 def fits(placement, columns):
     """one column for each device, and shared contacts between neighbours on one net"""
     slots = [s for s in placement.slots if isinstance(s, Slot)]
@@ -267,6 +279,7 @@ class Placer:
         self.take_unproved = False
 
     def cut(self, placement):
+        """refuse the placement and every reordering of its identical fingers from the next solve on"""
         self.cuts.append(placement)
 
     def solve(self):
@@ -377,6 +390,19 @@ class Placer:
             literal = model.NewBoolVar("min_sites")
             model.Add(sites >= self.min_sites).OnlyEnforceIf(literal)
             assumptions[literal.Index()] = f"min_sites>={self.min_sites}"
+        # a cut takes the placement with every reordering of its identical fingers, so a slot
+        # matches any column alike that stands there with the same flips
+        twins = alike(columns)
+
+        def standing(c, s, slot):
+            literals = [at[c][s]]
+            for kind in ("p", "n"):
+                device = getattr(columns[c], kind)
+                if device is not None:
+                    value = getattr(slot, kind + "_flip")
+                    literals.append(flip[device.name] if value else flip[device.name].Not())
+            return literals
+
         for index, placement in enumerate(self.cuts):
             literal = model.NewBoolVar(f"cut_{index}")
             same = [used[len(placement.slots)].Not()] if len(placement.slots) < slot_count else []
@@ -386,13 +412,13 @@ class Placer:
                 if isinstance(slot, Break):
                     same.append(gap[slot.size, s])
                     continue
-                same.append(at[slot.column][s])
-                column = columns[slot.column]
-                for kind in ("p", "n"):
-                    device = getattr(column, kind)
-                    if device is not None:
-                        value = getattr(slot, kind + "_flip")
-                        same.append(flip[device.name] if value else flip[device.name].Not())
+                if len(twins[slot.column]) == 1:
+                    same += standing(slot.column, s, slot)
+                    continue
+                match = model.NewBoolVar(f"cut_{index}_{s}")
+                for c in twins[slot.column]:
+                    model.AddBoolOr([x.Not() for x in standing(c, s, slot)] + [match])
+                same.append(match)
             model.AddBoolOr([x.Not() for x in same]).OnlyEnforceIf(literal)
             assumptions[literal.Index()] = f"cut_{index}"
 

@@ -84,29 +84,44 @@ def read(path, cell):
     return ports, devices
 
 
+def parallel(devices):
+    """devices in groups on the same model, gate and channel nets, the fingers of one device"""
+    groups = {}
+    for device in devices:
+        key = (device.model, device.gate, frozenset((device.drain, device.source)), device.bulk, device.length)
+        groups.setdefault(key, []).append(device)
+    return list(groups.values())
+
+
+def _across(device, net):
+    return device.source if device.drain == net else device.drain
+
+
 def last_stage(ports, devices, output):
     """the devices on a channel path from the output to a supply through inner nets only"""
     inner = set()
     for device in devices:
         inner.update((device.drain, device.source))
     inner -= set(ports)
+    groups = parallel(devices)
     stage = set()
-    for device in devices:
-        if output not in (device.drain, device.source):
+    for start, group in enumerate(groups):
+        if output not in (group[0].drain, group[0].source):
             continue
-        # walk the channel away from the output until a supply
-        path = [device]
-        net = device.source if device.drain == output else device.drain
+        # walk the channel away from the output until a supply, fingers taken as one device
+        path = [start]
+        net = _across(group[0], output)
         seen = {output}
         while net in inner and net not in seen:
             seen.add(net)
-            onward = [d for d in devices if net in (d.drain, d.source) and d not in path]
+            onward = [index for index, other in enumerate(groups)
+                      if net in (other[0].drain, other[0].source) and index not in path]
             if len(onward) != 1:
                 break
             path.append(onward[0])
-            net = onward[0].source if onward[0].drain == net else onward[0].drain
+            net = _across(groups[onward[0]][0], net)
         if net in SUPPLIES:
-            stage.update(path)
+            stage.update(device for index in path for device in groups[index])
     return sorted(stage, key=lambda d: d.name)
 
 
@@ -123,16 +138,62 @@ def unit_widths(drive, kit_name="ihp-sg13g2", pdk_root=None):
     return widths
 
 
+def _label(group):
+    return "+".join(sorted(device.name for device in group))
+
+
 def sizing_faults(path, cell, outputs, drive, unit):
-    """last-stage devices whose widths are not those of sg13g2_inv_N, stacked or not"""
+    """last-stage devices whose widths are not those of sg13g2_inv_N, stacked or not, with the
+    widths of parallel fingers added"""
     ports, devices = read(path, cell)
     faults = []
     for output in outputs:
         stage = last_stage(ports, devices, output)
         if not stage:
             faults.append(f"{cell}: no device drives {output} from a supply")
-        for device in stage:
-            if abs(device.width - unit[device.kind]) > 1e-6:
-                faults.append(f"{cell}: {device.name} is {device.width:g} um wide, sg13g2_inv_{drive}'s "
-                              f"{device.kind}mos is {unit[device.kind]:g} um")
+        for group in sorted(parallel(stage), key=_label):
+            kind = group[0].kind
+            width = sum(device.width for device in group)
+            if abs(width - unit[kind]) > 1e-6:
+                faults.append(f"{cell}: {_label(group)} is {width:g} um wide, sg13g2_inv_{drive}'s "
+                              f"{kind}mos is {unit[kind]:g} um")
+    return faults
+
+
+def inverter(ports, devices, output):
+    """(input, widths by kind) of the plain inverter that drives output, or None"""
+    stage = last_stage(ports, devices, output)
+    gates = {device.gate for device in stage}
+    if len(gates) != 1:
+        return None
+    widths = {"n": 0.0, "p": 0.0}
+    for device in stage:
+        supply = "VSS" if device.kind == "n" else "VDD"
+        if {device.drain, device.source} != {output, supply}:
+            return None
+        widths[device.kind] += device.width
+    if not all(widths.values()):
+        return None
+    return gates.pop(), widths
+
+
+def buffer_faults(path, cell, outputs):
+    """outputs whose buffer's first inverter is not half of its second, in nmos and in pmos width"""
+    ports, devices = read(path, cell)
+    faults = []
+    for output in outputs:
+        second = inverter(ports, devices, output)
+        if second is None:
+            faults.append(f"{cell}: {output} is not driven by an inverter")
+            continue
+        middle, outer = second
+        first = inverter(ports, devices, middle)
+        if first is None:
+            faults.append(f"{cell}: {middle}, the input of the inverter onto {output}, is not driven by an inverter")
+            continue
+        _, inner = first
+        for kind in ("n", "p"):
+            if abs(2 * inner[kind] - outer[kind]) > 1e-6:
+                faults.append(f"{cell}: the {kind}mos of the inverter onto {middle} is {inner[kind]:g} um wide, "
+                              f"not half of the {outer[kind]:g} um onto {output}")
     return faults

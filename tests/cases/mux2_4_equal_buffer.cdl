@@ -1,0 +1,15 @@
+* vimux_mux2_4 with the first buffer inverter as wide as the second, both at drive 4
+
+.SUBCKT vimux_mux2_4 X A0 A1 S VDD VSS
+*.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
+MP_S SB S VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN_S SB S VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP_T0 M S A0 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN_T0 M SB A0 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP_T1 M SB A1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN_T1 M S A1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP_XB XB M VDD VDD sg13_lv_pmos m=1 w=4.48u l=130.00n ng=4
+MN_XB XB M VSS VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
+MP_X X XB VDD VDD sg13_lv_pmos m=1 w=4.48u l=130.00n ng=4
+MN_X X XB VSS VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
+.ENDS

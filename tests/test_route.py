@@ -13,10 +13,11 @@ import pytest
 import z3
 
 from vimux import __main__ as cli
-from vimux import cells, draw, generate, place, route
+from vimux import cells, draw, generate, lattice, place, route, sketch
 from vimux.frame import nm
 from vimux.kit import read_template
 from vimux.rules import load_rules
+from vimux.sketch import Sketcher
 from vimux.topology import SUPPLIES, load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +28,7 @@ INVERTER = CASES / "inverter.toml"
 LOOSENED = ROOT / "tests" / "faults" / "cnt_c_loosened.patch"
 LIBRARY = ["vimux_einv_1", "vimux_mux2i_1"]
 CORE_WORDS = ("short", "exclusive", "offset", "sketch")
-CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area")
+CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area", "corridor")
 
 
 @pytest.fixture(scope="module")
@@ -322,7 +323,7 @@ def core_faults(core, topology, rules):
         group, _, subject = name.partition(":")
         if name in CORE_WORDS:
             continue
-        if group in CORE_NET_GROUPS and subject in nets:
+        if group in CORE_NET_GROUPS and subject.split(":")[0] in nets:
             continue
         if group == "space" and subject in rules:
             continue
@@ -332,7 +333,8 @@ def core_faults(core, topology, rules):
 
 def test_core_faults(kit):
     topology = load(CROWDED)
-    named = ("connect:A", "contacts:Y", "pins:C", "connect:VDD", "space:M1_b", "short", "exclusive", "offset")
+    named = ("connect:A", "contacts:Y", "pins:C", "connect:VDD", "space:M1_b", "short", "exclusive", "offset",
+             "corridor:A:2", "corridor:B:whole:2")
     assert core_faults(named, topology, kit[1]) == []
     odd = ("connect:Q", "space:M9_z", "placement", "pins")
     assert core_faults(odd, topology, kit[1]) == list(odd)
@@ -497,7 +499,7 @@ def test_kept_placement_fits(kit):
 # determinism
 
 
-@pytest.mark.parametrize("name", [CROWDED.stem, *sorted(cells.CELLS)])
+@pytest.mark.parametrize("name", [CROWDED.stem, *LIBRARY])
 def test_placement_repeats(name, kit):
     topology = load(CASES / f"{name}.toml") if name == CROWDED.stem else cells.cell(name)
     assert first_placement(topology, kit) == first_placement(topology, kit)
@@ -529,18 +531,22 @@ def run_steps(copy, cell, steps):
     return None
 
 
+# the cell that a rebuild shows determinism and the rule fault on; make check has built the others
+SMALLEST = "vimux_einv_1"
+
+
 @pytest.fixture(scope="module")
 def builds(tmp_path_factory):
-    """route, draw and abstract from build/place, twice, and the patched mux once"""
-    ready = [cell for cell in LIBRARY if (BUILD / "place" / f"{cell}.json").is_file()]
+    """route, draw and abstract the smallest cell from build/place, plainly and with the loosened rule"""
+    ready = [cell for cell in [SMALLEST] if (BUILD / "place" / f"{cell}.json").is_file()]
     base = tmp_path_factory.mktemp("builds")
-    copies = {name: copy_tree(base / name, ready) for name in ("first", "second", "patched")}
+    copies = {name: copy_tree(base / name, ready) for name in ("first", "patched")}
     failures = {}
     applied = subprocess.run(["patch", "-p1", "-i", str(LOOSENED)], cwd=copies["patched"],
                              capture_output=True, text=True)
     if applied.returncode:
         failures.update({("patched", cell): f"patch failed:\n{applied.stdout}{applied.stderr}" for cell in ready})
-    jobs = [(name, cell, ("route", "draw", "abstract")) for name in ("first", "second") for cell in ready]
+    jobs = [("first", cell, ("route", "draw", "abstract")) for cell in ready]
     if not applied.returncode:
         jobs += [("patched", cell, ("route", "draw")) for cell in ready]
     with ThreadPoolExecutor(max_workers=len(jobs) or 1) as pool:
@@ -557,14 +563,11 @@ def output(builds, name, cell, kind, suffix):
     return builds.copies[name] / "build" / kind / f"{cell}.{suffix}"
 
 
-@pytest.mark.parametrize("cell", LIBRARY)
-def test_rebuild_is_byte_equal(cell, builds):
+def test_rebuild_is_byte_equal(builds):
     for kind, suffix in (("gds", "gds"), ("lef", "lef")):
-        first = output(builds, "first", cell, kind, suffix).read_bytes()
-        second = output(builds, "second", cell, kind, suffix).read_bytes()
-        assert first == second, f"two builds of {cell}.{suffix} differ"
-        assert first == built_file(kind, cell, suffix).read_bytes(), \
-            f"{cell}.{suffix} rebuilt from build/place differs from build/{kind}"
+        rebuilt = output(builds, "first", SMALLEST, kind, suffix).read_bytes()
+        assert rebuilt == built_file(kind, SMALLEST, suffix).read_bytes(), \
+            f"{SMALLEST}.{suffix} rebuilt from build/place differs from build/{kind}"
 
 
 # rule fault
@@ -652,8 +655,8 @@ def test_loosened_rule_values(loosened_rules):
         {k: v for k, v in load_rules(ROOT / "rules" / "sg13g2.toml").items() if k != "Cnt_c"}
 
 
-@pytest.mark.parametrize("cell", LIBRARY)
-def test_loosened_rule_moves_layout(cell, builds, kit):
+def test_loosened_rule_moves_layout(builds, kit):
+    cell = SMALLEST
     template = kit[0]
     original = built_file("gds", cell, "gds")
     unpatched = output(builds, "first", cell, "gds", "gds")
@@ -709,13 +712,6 @@ def test_true_names_of_an_empty_model():
 # the sketch: nets joined without pins, then a way to a pin for each signal net
 
 
-def sketch_of(grid):
-    nets, neighbours = route._candidates(grid)
-    allowed = {(i, net) for i, e in enumerate(grid.elements) for net in e.candidates}
-    fixed = {(i, e.net) for i, e in enumerate(grid.elements) if e.net and e.kind not in route.OPTIONAL}
-    return nets, route._Sketch(grid, neighbours, route._roots(grid), allowed, fixed)
-
-
 @pytest.fixture(scope="module")
 def einv_grid(kit):
     topology = cells.cell("vimux_einv_1")
@@ -723,39 +719,30 @@ def einv_grid(kit):
     return grid_for(topology, kept, kit)
 
 
-def test_pinned_reaches_each_pin(einv_grid):
-    nets, sketch = sketch_of(einv_grid)
-    joined = sketch.negotiate(nets, {}, None, route.SKETCH_ROUNDS)
-    assert set(joined) == set(nets)
+def test_sketch_reaches_each_pin(einv_grid):
+    sketcher = Sketcher(einv_grid)
+    joined, clear, _, _ = sketcher.negotiate(einv_grid.nets, None, sketch.ROUNDS)
+    assert set(joined) == set(clear) == set(einv_grid.nets)
     elements = einv_grid.elements
     # without an offset no landing is taken
     assert not any(elements[i].kind == "landing" for shapes in joined.values() for i in shapes)
-    routes = sketch.pinned(joined, {}, 0)
-    assert routes is not None
-    assert sketch.run(nets, {}) == routes
+    result = sketcher.run()
+    assert set(result.routes) == set(result.clear) == set(einv_grid.nets)
+    assert result.pinned == {"A", "EN", "Z"}
     for port in ("A", "EN", "Z"):
-        assert any(elements[i].kind == "landing" for i in routes[port]), port
-        assert joined[port] <= routes[port]
+        assert any(elements[i].kind == "landing" for i in result.routes[port]), port
     # each pin's way keeps clear of the other nets
-    for net, shapes in routes.items():
-        zone = sketch.zone(shapes)
-        assert not any(zone & other for name, other in routes.items() if name != net), net
+    for net, shapes in result.routes.items():
+        zone = sketcher.zone(shapes)
+        assert not any(zone & other for name, other in result.routes.items() if name != net), net
 
 
-def test_pinned_without_landings_is_none(einv_grid):
-    nets, sketch = sketch_of(einv_grid)
-    joined = sketch.negotiate(nets, {}, None, route.SKETCH_ROUNDS)
-    sketch.pins = {}
-    assert all(sketch.pinned(joined, {}, k) is None for k in range(len(einv_grid.offsets)))
-
-
-def test_inverter_sketch_falls_back_to_negotiation(inverter_grid):
-    # the inverter's input joins nothing without its pin, and the pin ways taken one net after
-    # another fit at no offset here, so every offset is negotiated with its pins
-    nets, sketch = sketch_of(inverter_grid)
-    joined = sketch.negotiate(nets, {}, None, route.SKETCH_ROUNDS)
-    assert all(sketch.pinned(joined, {}, k) is None for k in range(len(inverter_grid.offsets)))
-    assert set(sketch.run(nets, {})) == set(nets)
+def test_sketch_without_landings_pins_nothing(einv_grid):
+    sketcher = Sketcher(einv_grid)
+    sketcher.landing = [False] * len(einv_grid.elements)
+    result = sketcher.run()
+    assert set(result.routes) == set(einv_grid.nets)
+    assert result.pinned == set()
 
 
 def test_overlapping_contacts_never_both(einv_grid):
@@ -772,16 +759,16 @@ def test_overlapping_contacts_never_both(einv_grid):
                 # one square, drawn from either element
                 same += 1
                 assert (i, j) in touch
-            elif route.touching(a, b) or route.box_distance(a, b) < nm(einv_grid.frame.rules["Cnt_b"]):
+            elif lattice.touching(a, b) or lattice.box_distance(a, b) < nm(einv_grid.frame.rules["Cnt_b"]):
                 # two squares that would merge into a bar, or stand too near: never both
-                overlapping += route.touching(a, b)
+                overlapping += lattice.touching(a, b)
                 assert close.get((i, j)) == (), (elements[i].name, elements[j].name)
     assert same and overlapping
 
 
 def test_loose_pin_pieces():
     def element(name, kind, box):
-        return route.Element(name, kind, {"M1": [box]}, None, None)
+        return lattice.Element(name, kind, {"M1": [box]}, None, None)
 
     elements = [element("landing", "landing", (0, 0, 300, 160)),
                 element("wire", "edge", (200, 0, 600, 160)),

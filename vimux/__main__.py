@@ -46,10 +46,59 @@ def _grid(cell):
     rules, template = _setting()
     topology = _topology(cell)
     frame = generate.frame_for(topology, template, rules)
-    data = json.loads((BUILD / "place" / f"{topology.name}.json").read_text())
-    placement = _placement(data)
+    path = BUILD / "place" / f"{topology.name}.json"
+    try:
+        placement = _placement(json.loads(path.read_text()))
+    except (KeyError, TypeError) as error:
+        raise route.RouteError(f"{path}: not a placement ({error})", ("placement",))
     columns = place.pair_columns(topology)
     return route.build_grid(topology, placement, frame, columns)
+
+
+def _described(text, columns, frame):
+    """a placement from the notation of the place reports (MP_A~+MN_A |1.5| ...)"""
+    index = {column.label: number for number, column in enumerate(columns)}
+    widths = {"|": 2, "|1|": 2, "|1.5|": 3, "|2|": 4}
+    slots = []
+    for word in text.split():
+        if word.startswith("|"):
+            if word not in widths:
+                raise place.PlaceError(f"{word}: not a break width")
+            slots.append(place.Break(widths[word]))
+            continue
+        names = word.split("+")
+        label = "+".join(name.rstrip("~") for name in names)
+        if label not in index:
+            raise place.PlaceError(f"{word}: no such column")
+        column = columns[index[label]]
+        flips = {name.rstrip("~"): name.endswith("~") for name in names}
+        slots.append(place.Slot(index[label], bool(column.p and flips[column.p.name]),
+                                bool(column.n and flips[column.n.name])))
+    halves = sum(slot.size if isinstance(slot, place.Break) else 2 for slot in slots)
+    placement = place.Placement(tuple(slots), frame.sites(halves))
+    if not place.fits(placement, columns):
+        raise place.PlaceError(f"{text}: the columns do not fit one another")
+    return placement
+
+
+def do_try(args):
+    rules, template = _setting()
+    topology = _topology(args.cell)
+    frame = generate.frame_for(topology, template, rules)
+    columns = place.pair_columns(topology)
+    placement = _described(args.placement, columns, frame)
+    started = time.perf_counter()
+    grid = route.build_grid(topology, placement, frame, columns)
+    grid_seconds = time.perf_counter() - started
+    try:
+        routing = route.route(grid)
+    except route.RouteError as error:
+        print(f"{topology.name}: {placement.sites} sites, {error.status} after "
+              f"{time.perf_counter() - started:.1f} s (grid {grid_seconds:.1f} s): {error}")
+        return
+    routing.stats["grid_seconds"] = grid_seconds
+    print(generate.Result(routing, [generate.Attempt(grid.placement_text, placement.sites, "routed")],
+                          route_seconds=time.perf_counter() - started).report(), end="")
 
 
 def do_template(args):
@@ -90,7 +139,7 @@ def _write_route(routing, result):
     data = {"cell": name, "offset": routing.offset, "slots": _slots(grid.placement),
             "shapes": {grid.elements[i].name: net for i, net in sorted(routing.nets.items())
                        if grid.elements[i].shapes},
-            "stats": {k: v for k, v in routing.stats.items() if k != "seconds"}}
+            "stats": {k: v for k, v in routing.stats.items() if not k.endswith("seconds")}}
     out = BUILD / "route" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
@@ -265,6 +314,10 @@ def main(argv=None):
             step.add_argument("--unproved", action="store_true",
                               help="take a placement that CP-SAT did not prove narrowest")
         step.set_defaults(run=run)
+    step = steps.add_parser("try", help="route one placement, given as the place report writes it")
+    step.add_argument("cell")
+    step.add_argument("placement")
+    step.set_defaults(run=do_try)
     step = steps.add_parser("characterise")
     step.add_argument("cell")
     step.add_argument("--corner", required=True)

@@ -31,9 +31,14 @@ class Result:
         lines = [f"cell {grid.topology.name}",
                  f"width {grid.width / 1000:.2f} um, {grid.width // grid.frame.site} sites, "
                  f"{grid.halves} half pitches, offset {self.routing.offset / 1000:.3f} um",
-                 f"cp-sat {self.place_seconds:.2f} s, z3 {self.route_seconds:.2f} s "
-                 f"(accepted placement {stats.get('seconds', 0):.2f} s, {stats.get('solves', 0)} solves, "
-                 f"{stats.get('cuts', 0)} cuts, {stats.get('shapes', 0)} shapes)",
+                 f"cp-sat {self.place_seconds:.2f} s, routing {self.route_seconds:.2f} s "
+                 f"(accepted placement: grid {stats.get('grid_seconds', 0):.2f} s, sketch "
+                 f"{stats.get('sketch_seconds', 0):.2f} s, z3 {stats.get('z3_seconds', 0):.2f} s in "
+                 f"{stats.get('solves', 0)} solves, {stats.get('cuts', 0)} cuts, {stats.get('shapes', 0)} shapes)",
+                 f"lattice {stats.get('elements', 0)} shapes, {stats.get('literals', 0)} net literals, "
+                 f"{stats.get('assertions', 0)} assertions, {stats.get('widenings', 0)} widenings",
+                 "corridors in touch steps: " + ", ".join(f"{net} {steps}" for net, steps in
+                                                          sorted(stats.get("corridors", {}).items())),
                  "metal1 tracks with horizontal runs:"]
         for row, nets in track_use(self.routing).items():
             lines.append(f"  y {row / 1000:.3f} um: {', '.join(nets)}")
@@ -79,8 +84,10 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
             result.place_seconds += time.perf_counter() - started
         started = time.perf_counter()
         grid = build_grid(topology, placement, frame, placer.columns)
+        grid_seconds = time.perf_counter() - started
         try:
             routing = route(grid, **route_options)
+            routing.stats["grid_seconds"] = grid_seconds
         except RouteError as error:
             result.route_seconds += time.perf_counter() - started
             result.attempts.append(Attempt(grid.placement_text, placement.sites, error.status,

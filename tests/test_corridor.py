@@ -1,0 +1,276 @@
+import json
+import types
+from pathlib import Path
+
+import pytest
+import z3
+
+from vimux import __main__ as cli
+from vimux import cells, corridor, generate, lattice, place, route, sketch
+from vimux.kit import read_template
+from vimux.rules import load_rules
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    rules = load_rules()
+    return read_template(rules=rules), rules
+
+
+@pytest.fixture(scope="module")
+def einv_grid(kit):
+    template, rules = kit
+    topology = cells.cell("vimux_einv_1")
+    kept = cli._placement(json.loads((ROOT / "cells" / "vimux_einv_1.place.json").read_text()))
+    frame = generate.frame_for(topology, template, rules)
+    return lattice.build_grid(topology, kept, frame, place.pair_columns(topology))
+
+
+def pieces_of(grid, shapes):
+    left = set(shapes)
+    found = []
+    while left:
+        piece = lattice.piece_of(min(left), left, grid.neighbours)
+        left -= piece
+        found.append(piece)
+    return found
+
+
+def own_shapes(grid, net):
+    sketcher = sketch.Sketcher(grid)
+    return sketcher.own[net] | {i for t in grid.terminals if t.net == net for i in t.contacts}
+
+
+# a small lattice of numbered shapes for the searches
+
+
+def chain_grid(edges, size, nets=("A",)):
+    """a lattice whose shapes touch along the given edges; every shape may carry every net"""
+    neighbours = {i: set() for i in range(size)}
+    for a, b in edges:
+        neighbours[a].add(b)
+        neighbours[b].add(a)
+    elements = [lattice.Element(f"s{i}", "node", {"M1": [(i, 0, i + 1, 1)]}, candidates=tuple(nets))
+                for i in range(size)]
+    return types.SimpleNamespace(elements=elements, neighbours=neighbours, near=[set() for _ in range(size)],
+                                 nets=list(nets), ports=(), terminals=[], close=[], offsets=(0,))
+
+
+def test_search_takes_the_cheaper_of_two_ways():
+    # 0 to 3 over 1 or over 2
+    grid = chain_grid([(0, 1), (1, 3), (0, 2), (2, 3)], 4)
+    sketcher = sketch.Sketcher(grid)
+    usable = bytearray([1, 1, 1, 1])
+    for dear, cheap in ((1, 2), (2, 1)):
+        cost = [1.0] * 4
+        cost[dear] = 5.0
+        assert sketcher.search({0}, {3}, usable, cost) == [3, cheap]
+
+
+def test_search_with_no_way_is_none():
+    grid = chain_grid([(0, 1)], 3)
+    assert sketch.Sketcher(grid).search({0}, {2}, bytearray([1, 1, 1]), [1.0] * 3) is None
+
+
+def test_join_radius_picks_the_nearer_piece_in_both_orders():
+    # pieces at 0, 4 and 10 on a line: the spanning tree takes 0-4 and 4-10, whose widest step is 6
+    grid = chain_grid([(i, i + 1) for i in range(10)], 11)
+    for pieces in ([{0}, {4}, {10}], [{10}, {4}, {0}]):
+        assert corridor.join_radius(grid, "A", pieces, set()) == 3
+    # two pieces 2 steps apart meet at a radius of 1, and one step apart at 0
+    assert corridor.join_radius(grid, "A", [{0}, {2}], set()) == 1
+    assert corridor.join_radius(grid, "A", [{0}, {1}], set()) == 0
+    # a pin 5 steps from one piece and 4 from the other sets the radius to the nearer
+    for pieces in ([{0}, {1}], [{1}, {0}]):
+        assert corridor.join_radius(grid, "A", pieces, {5}) == 4
+
+
+def test_join_radius_of_pieces_that_never_meet():
+    grid = chain_grid([(0, 1)], 3)
+    assert corridor.join_radius(grid, "A", [{0}, {2}], set()) is None
+    assert corridor.join_radius(grid, "A", [{0}], {2}) is None
+
+
+def test_ball_and_ladder():
+    grid = chain_grid([(i, i + 1) for i in range(10)], 11)
+    assert corridor.ball(grid, "A", {5}, 2) == {3, 4, 5, 6, 7}
+    assert corridor.ball(grid, "A", {5}, None) == set(range(11))
+    assert corridor.ball(grid, "B", {5}, 2) == {5}
+    assert corridor.ladder(2) == (4, 8, None)
+    assert corridor.ladder(5) == (8, None)
+    assert corridor.ladder(9) == (None,)
+
+
+def test_negotiation_ends_at_its_round_count_and_keeps_both_nets():
+    # two nets that must both cross shape 2, the only way between their ends
+    grid = chain_grid([(0, 5), (5, 2), (2, 6), (6, 1), (3, 7), (7, 2), (2, 8), (8, 4)], 9, nets=("A", "B"))
+    for i, net in ((0, "A"), (1, "A"), (3, "B"), (4, "B")):
+        grid.elements[i].net = net
+        grid.elements[i].candidates = (net,)
+    sketcher = sketch.Sketcher(grid)
+    sketcher.root = {"A": 0, "B": 3}
+    routes, clear, _, rounds = sketcher.negotiate(["A", "B"], None, 3)
+    assert rounds == 3
+    assert routes == {"A": {5, 2, 6}, "B": {7, 2, 8}}
+    assert clear == set()
+
+
+# corridors on a drawn cell
+
+
+def test_enb_needs_more_than_two_steps(einv_grid):
+    grid = einv_grid
+    pieces = pieces_of(grid, own_shapes(grid, "ENB"))
+    assert corridor.join_radius(grid, "ENB", pieces, set()) == 3
+    narrow = corridor.ball(grid, "ENB", set().union(*pieces), 2)
+    assert len(pieces_of(grid, narrow)) > 1
+    assert len(pieces_of(grid, corridor.ball(grid, "ENB", set().union(*pieces), 4))) == 1
+
+
+def without_sketch_of(net):
+    """a sketcher whose route of one net is its own shapes alone, so its corridor starts two steps
+    around its terminals, where its pieces do not meet"""
+    class Narrow(sketch.Sketcher):
+        def run(self, *args, **options):
+            result = super().run(*args, **options)
+            result.routes[net] = set()
+            result.clear.discard(net)
+            result.pinned.discard(net)
+            return result
+
+    return Narrow
+
+
+def test_corridor_widens_to_join_a_net(einv_grid, monkeypatch):
+    monkeypatch.setattr(route, "Sketcher", without_sketch_of("ENB"))
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    assert router.ladders["ENB"] == (2, 4, 8, None)
+    assert "ENB" not in router.hints and set(router.hints) == set(einv_grid.nets) - {"ENB"}
+    narrow = router.model.active["ENB"]
+    assert narrow == "corridor:ENB:2"
+    halo = set(router.model.halo["ENB"])
+    cuts = []
+    track = router.text.track
+    monkeypatch.setattr(router.text, "track", lambda group, term: (cuts.append((group, term)), track(group, term)))
+    routing = router.run(route.CUT_ROUNDS)
+
+    assert routing.stats["corridors"]["ENB"] in (4, 8, "whole")
+    assert routing.stats["widenings"] >= 1
+    # the narrow group is retired: held false, and no longer among the assumptions
+    assert narrow in router.model.retired
+    assert router.model.active["ENB"] != narrow
+    # no constraint of the narrow group is left in force: its group is held false
+    assert router.model.solver.check(z3.Bool(f"track:{narrow}")) == z3.unsat
+    # the connection cuts made on the way name shapes past the two-step corridor, so they hold
+    # on the whole lattice as they stand
+    ring_shapes = {int(name.split("_")[1]) for group, term in cuts if group == "connect:ENB"
+                   for name in term.replace("(", " ").replace(")", " ").replace("|", " ").split()
+                   if name.startswith("on_")}
+    assert ring_shapes & halo
+    used = {i for i, net in routing.nets.items() if net == "ENB"}
+    assert len(pieces_of(einv_grid, used)) == 1
+
+
+def test_assertion_limit_just_past(einv_grid, monkeypatch):
+    monkeypatch.setattr(route, "Sketcher", without_sketch_of("ENB"))
+    routed = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT).run(route.CUT_ROUNDS)
+    final = routed.stats["assertions"]
+    # the limit at the final count routes, and one under it leaves the placement undecided
+    assert route._Router(einv_grid, route.RESOURCE_LIMIT, final).run(route.CUT_ROUNDS).stats["assertions"] == final
+    with pytest.raises(route.RouteError) as caught:
+        route._Router(einv_grid, route.RESOURCE_LIMIT, final - 1).run(route.CUT_ROUNDS)
+    assert caught.value.status == "unknown"
+    assert any(name.startswith("corridor:ENB:") for name in caught.value.core), caught.value.core
+    assert f"limit of {final - 1} assertions" in str(caught.value)
+
+
+def test_unsat_with_a_narrow_corridor_widens(einv_grid, monkeypatch):
+    """an unsat core that names a narrow corridor is never taken as a proof"""
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    group = router.model.active["A"]
+    monkeypatch.setattr(router.model.solver, "unsat_core", lambda: [z3.Bool(f"track:{group}"), z3.Bool("track:short")])
+    router.hints.clear()
+    router.refuted()
+    assert router.model.active["A"] == "corridor:A:4"
+    # with every corridor whole, the same core is a proof
+    router.model.active["A"] = "corridor:A:whole"
+    monkeypatch.setattr(router.model.solver, "unsat_core", lambda: [z3.Bool("track:corridor:A:whole"), z3.Bool("track:short")])
+    with pytest.raises(route.RouteError) as caught:
+        router.refuted()
+    assert caught.value.status == "unsat"
+
+
+def test_unjoined_net_leaves_the_others_as_hints(einv_grid, monkeypatch):
+    class Blocked(sketch.Sketcher):
+        def run(self, *args, **options):
+            # the first sketch does not join ENB
+            result = super().run(*args, **options)
+            del result.routes["ENB"]
+            result.clear.discard("ENB")
+            return result
+
+    monkeypatch.setattr(route, "Sketcher", Blocked)
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    assert router.stats["sketch_joined"] == len(einv_grid.nets) - 1
+    assert set(router.hints) == set(einv_grid.nets) - {"ENB"}
+    # its corridor starts at its join radius on the empty lattice and two more steps
+    assert router.ladders["ENB"] == (5, 8, None)
+    routing = router.run(route.CUT_ROUNDS)
+    assert routing.stats["shapes"] > 0
+
+
+# placements from the command line
+
+
+def test_route_of_missing_or_garbled_placement_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["route", "vimux_einv_1"]) == 1
+    assert "vimux route:" in capsys.readouterr().err
+    placed = tmp_path / "build" / "place"
+    placed.mkdir(parents=True)
+    (placed / "vimux_einv_1.json").write_text('{"slots": [[1, true]], "sites": 6, "tries": []}')
+    assert cli.main(["route", "vimux_einv_1"]) == 1
+    assert "neither a break width" in capsys.readouterr().err
+    (placed / "vimux_einv_1.json").write_text('{"slots": [[1, true, true]')
+    assert cli.main(["route", "vimux_einv_1"]) == 1
+    assert "vimux route:" in capsys.readouterr().err
+
+
+def test_route_of_garbled_topology_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('name = "case_garbled"\ninputs = ["A"\n')
+    assert cli.main(["route", str(garbled)]) == 1
+    assert "vimux route:" in capsys.readouterr().err
+    assert cli.main(["route", str(tmp_path / "absent.toml")]) == 1
+    assert "no such topology file" in capsys.readouterr().err
+
+
+# contacts beside walls
+
+
+def test_contact_position_beside_a_wall(kit):
+    """a one-pitch break offers a position 0.34 um from each contact column, where a contact's
+    Metal1 keeps exactly M1.b from a wall on that column"""
+    template, rules = kit
+    topology = cells.cell("vimux_mux2i_1")
+    frame = generate.frame_for(topology, template, rules)
+    columns = place.pair_columns(topology)
+    index = {c.label: k for k, c in enumerate(columns)}
+    slots = (place.Slot(index["MP_Y+MN_Y"], True, True), place.Break(4),
+             place.Slot(index["MP_T1+MN_T1"], False, False), place.Slot(index["MP_T0+MN_T0"], True, True),
+             place.Break(2), place.Slot(index["MP_S+MN_S"], False, False))
+    placement = place.Placement(slots, frame.sites(sum(s.size if isinstance(s, place.Break) else 2 for s in slots)))
+    assert placement.sites == 9 and place.fits(placement, columns)
+    grid = lattice.build_grid(topology, placement, frame, columns)
+    wall = 10 * frame.half_pitch
+    reach = round((rules["M1_a"] + rules["M1_b"]) * 1000)
+    assert reach == 340
+    names = {e.name for e in grid.elements}
+    for y in frame.poly_contacts:
+        assert f"pc_{wall + reach}_{y}_v" in names
+    contact = next(e for e in grid.elements if e.name == f"pc_{wall + reach}_{frame.poly_contacts[0]}_v")
+    assert contact.shapes["M1"][0][0] - (wall + round(rules["M1_a"] * 500)) == round(rules["M1_b"] * 1000)

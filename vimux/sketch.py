@@ -1,0 +1,268 @@
+import heapq
+from dataclasses import dataclass, field
+
+from .lattice import OPTIONAL, piece_of, roots
+from .topology import SUPPLIES
+
+ROUNDS = 10
+PIN_ROUNDS = 6
+PENALTY_GROWTH = 1.5
+
+
+@dataclass
+class Sketch:
+    routes: dict
+    clear: set = field(default_factory=set)
+    pinned: set = field(default_factory=set)
+    offset: int = None
+    rounds: int = 0
+
+
+class Sketcher:
+    """a negotiated-congestion maze router over the whole lattice: in every round each net is
+    ripped up and routed again, shapes near another net's route cost more as the rounds go on,
+    and shapes that clashed in a round keep a history cost"""
+
+    def __init__(self, grid):
+        self.grid = grid
+        elements = grid.elements
+        self.size = len(elements)
+        self.neighbours = [sorted(grid.neighbours[i]) for i in range(self.size)]
+        self.zones = [sorted(set(self.neighbours[i]) | grid.near[i] | {i}) for i in range(self.size)]
+        self.landing = [e.kind == "landing" for e in elements]
+        self.nets = list(grid.nets)
+        self.signal = [p for p in grid.ports if p not in SUPPLIES]
+
+        # shapes that are always drawn, and the pieces they form
+        self.own = {net: set() for net in self.nets}
+        for i, element in enumerate(elements):
+            if element.net and element.kind not in OPTIONAL:
+                self.own[element.net].add(i)
+        for terminal in grid.terminals:
+            if terminal.every:
+                self.own[terminal.net].update(terminal.contacts)
+        self.root = roots(grid)
+        self.allowed = {}
+        for net in self.nets:
+            row = bytearray(self.size)
+            for i, element in enumerate(elements):
+                if net in element.candidates:
+                    row[i] = 1
+            self.allowed[net] = row
+        self.fills = {}
+        for i, j, _, options in grid.close:
+            self.fills.setdefault(i, []).append((j, options))
+            self.fills.setdefault(j, []).append((i, options))
+
+    def zone(self, shapes):
+        found = set()
+        for i in shapes:
+            found.update(self.zones[i])
+        return found
+
+    def elsewhere(self, offset):
+        """the shapes that a cell offset leaves out; with no offset, every shape that some offset does"""
+        return {i for i, e in enumerate(self.grid.elements)
+                if e.offsets is not None and (offset is None or offset not in e.offsets)}
+
+    def pins(self, net, offset):
+        return {i for i, e in enumerate(self.grid.elements)
+                if self.landing[i] and self.allowed[net][i] and (e.offsets is None or offset in e.offsets)}
+
+    def usable(self, net, blocked, goals=()):
+        row = bytearray(self.allowed[net])
+        for i in blocked:
+            row[i] = 0
+        for i in range(self.size):
+            if self.landing[i]:
+                row[i] = 0
+        for i in goals:
+            row[i] = self.allowed[net][i] and i not in blocked
+        return row
+
+    def trail(self, tree, goals, usable, cost, held=()):
+        """a trail that leaves no gap to a shape of its own net unfilled, searched again without the
+        shapes that left one, a few times at most; after that the last trail found, whose gaps z3 mends"""
+        banned = set()
+        found = None
+        for _ in range(4):
+            trail = self.search(tree, goals, usable, cost, held, banned)
+            if trail is None:
+                return found
+            found = trail
+            whole = set(tree) | set(held) | set(trail)
+            bad = {j for j in trail for k, options in self.fills.get(j, ())
+                   if k in whole and not any(f in whole or usable[f] for f in options)}
+            if not bad:
+                return trail
+            banned |= bad
+        return found
+
+    def search(self, tree, goals, usable, cost, held=(), banned=()):
+        """the cheapest trail from a tree of shapes to a goal, or None; a shape closer than its rule
+        to one the net holds is taken only where a shape that fills the gap can be"""
+        best = {i: 0.0 for i in tree}
+        before = {}
+        queue = [(0.0, i) for i in sorted(tree)]
+        heapq.heapify(queue)
+        neighbours = self.neighbours
+        held = set(tree) | set(held)
+        verdict = {}
+
+        def fits(j):
+            if j not in verdict:
+                verdict[j] = all(k not in held or any(f in held or usable[f] for f in options)
+                                 for k, options in self.fills.get(j, ()))
+            return verdict[j]
+
+        while queue:
+            spent, i = heapq.heappop(queue)
+            if spent > best[i]:
+                continue
+            if i in goals and i not in tree:
+                trail = []
+                while i not in tree:
+                    trail.append(i)
+                    i = before[i]
+                return trail
+            for j in neighbours[i]:
+                if not usable[j] or j in banned or not fits(j):
+                    continue
+                step = spent + cost[j]
+                if step < best.get(j, float("inf")):
+                    best[j] = step
+                    before[j] = i
+                    heapq.heappush(queue, (step, j))
+        return None
+
+    def wire(self, net, usable, cost, pins=None):
+        """a tree that joins every piece of a net's drawn shapes, and reaches a pin where pins are
+        given; the shapes it adds, or None"""
+        own = self.own[net]
+        pieces = []
+        left = set(own)
+        while left:
+            piece = piece_of(min(left), left, self.neighbours)
+            left -= piece
+            pieces.append(piece)
+        tree = set(next(p for p in pieces if self.root[net] in p))
+        pieces = [p for p in pieces if not p <= tree]
+        while pieces:
+            goals = set().union(*pieces)
+            trail = self.trail(tree, goals, usable, cost, own)
+            if trail is None:
+                return None
+            tree.update(trail)
+            for piece in [p for p in pieces if p & tree]:
+                tree |= piece
+                pieces.remove(piece)
+        if pins is not None:
+            trail = self.trail(tree, pins, usable, cost)
+            if trail is None:
+                return None
+            tree.update(trail)
+        return self.filled(tree, usable) - own
+
+    def filled(self, tree, usable):
+        """the tree, with a shape that fills each gap it leaves between two of its own shapes"""
+        tree = set(tree)
+        for i in sorted(tree):
+            for j, options in self.fills.get(i, ()):
+                if j not in tree or any(f in tree for f in options):
+                    continue
+                fill = next((f for f in options if usable[f]), None)
+                if fill is not None:
+                    tree.add(fill)
+        return tree
+
+    def negotiate(self, nets, offset, rounds, history=None, pinned=False, taken=None):
+        """routes of the nets at one cell offset (None: no pins, and only shapes that every offset
+        keeps) around the shapes that other nets have taken, the nets that end clear of all others,
+        and the history of clashes"""
+        history = {} if history is None else history
+        taken = taken or {}
+        outside = self.elsewhere(offset)
+        usable = {}
+        goals = {}
+        for net in nets:
+            others = set().union(*(shapes for other, shapes in self.own.items() if other != net))
+            others |= {i for i, other in taken.items() if other != net}
+            goals[net] = self.pins(net, offset) if pinned and net in self.signal else None
+            usable[net] = self.usable(net, self.zone(others) | outside, goals[net] or ())
+        nets = sorted(nets, key=lambda n: (n not in SUPPLIES, n))
+        routes = {}
+        zones = {}
+        count = [0] * self.size
+        penalty = 1.0
+        done = 0
+        for done in range(1, rounds + 1):
+            for net in nets:
+                for i in zones.pop(net, ()):
+                    count[i] -= 1
+                routes.pop(net, None)
+                cost = [(1.0 + history.get(i, 0)) * (1.0 + penalty * count[i]) for i in range(self.size)]
+                shapes = self.wire(net, usable[net], cost, goals[net])
+                if shapes is None:
+                    continue
+                routes[net] = shapes
+                zones[net] = self.zone(shapes)
+                for i in zones[net]:
+                    count[i] += 1
+            clash = set()
+            for net, shapes in routes.items():
+                for i in shapes:
+                    if count[i] - (i in zones[net]) > 0:
+                        clash.add(i)
+            if not clash and len(routes) == len(nets):
+                break
+            for i in clash:
+                history[i] = history.get(i, 0) + 1
+            penalty *= PENALTY_GROWTH
+        clear = {net for net, shapes in routes.items()
+                 if not any(count[i] - (i in zones[net]) for i in shapes)}
+        return routes, clear, history, done
+
+    def pin_ways(self, routes, offset):
+        """a way from each routed signal net to a pin at one offset, clear of every other net"""
+        outside = self.elsewhere(offset)
+        found = {}
+        for net in sorted(routes):
+            if net not in self.signal:
+                continue
+            others = set()
+            for other in self.nets:
+                if other != net:
+                    others |= self.own[other] | routes.get(other, set()) | found.get(other, set())
+            pins = self.pins(net, offset)
+            usable = self.usable(net, self.zone(others) | outside, pins)
+            tree = self.own[net] | routes[net]
+            trail = self.trail(tree, pins, usable, [1.0] * self.size)
+            if trail is not None:
+                found[net] = self.filled(tree | set(trail), usable) - tree
+        return found
+
+    def run(self, rounds=ROUNDS, pin_rounds=PIN_ROUNDS):
+        """every net that the rounds join, with a pin at one cell offset where it finds one"""
+        routes, clear, history, done = self.negotiate(self.nets, None, rounds)
+        offsets = range(len(self.grid.offsets))
+        ways = [self.pin_ways(routes, k) for k in offsets]
+        wanted = [net for net in routes if net in self.signal]
+        offset = max(offsets, key=lambda k: (len(ways[k]), -k))
+        if len(ways[offset]) == len(wanted) and clear == set(routes):
+            for net, trail in ways[offset].items():
+                routes[net] = routes[net] | trail
+            return Sketch(routes, clear, set(wanted), offset, done)
+        # the pins are negotiated with the nets at the offset that served most
+        pinned, clear, _, more = self.negotiate(self.nets, offset, pin_rounds, history, pinned=True)
+        for net, shapes in routes.items():
+            if net not in pinned:
+                pinned[net] = shapes
+                clear.discard(net)
+        reached = {net for net in pinned if net in self.signal
+                   and any(self.landing[i] for i in pinned[net])}
+        return Sketch(pinned, clear, reached, offset, done + more)
+
+    def reroute(self, nets, taken, offset, rounds=PIN_ROUNDS):
+        """routes of some nets, with pins at the given offset, around the shapes the others have taken"""
+        routes, clear, _, _ = self.negotiate(nets, offset, rounds, pinned=True, taken=taken)
+        return routes, clear

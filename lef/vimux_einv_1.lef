@@ -16,7 +16,6 @@ MACRO vimux_einv_1
       LAYER Metal1 ;
         RECT 0.18 0.5 0.34 3.28 ;
         RECT 0.34 1.155 0.625 1.365 ;
-        RECT 0.34 2.86 0.595 3.02 ;
     END
   END Z
   PIN A
@@ -34,9 +33,11 @@ MACRO vimux_einv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.335 1.115 1.545 1.18 ;
-        RECT 1.335 1.18 1.615 1.405 ;
-        RECT 1.455 1.405 1.615 1.57 ;
+        RECT 1.335 1.115 1.545 1.31 ;
+        RECT 1.335 1.31 1.615 1.36 ;
+        RECT 1.335 1.36 1.665 1.405 ;
+        RECT 1.405 1.405 1.665 1.52 ;
+        RECT 1.455 1.52 1.615 1.57 ;
     END
   END EN
   PIN VDD

@@ -95,8 +95,8 @@ placements: $(PLACED)
 # the router's capacity case, a transmission-gate 4:1 tree, and the 9-site placement of vimux_mux2i_1
 # beside its select inverter; not part of check, see signoff/pending
 capacity:
-	$(TIME) $(VIMUX) place tests/cases/tg_mux4_tree.toml --tries 2 --unproved
 	$(TIME) $(VIMUX) try vimux_mux2i_1 "MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |1| MP_S+MN_S"
+	$(TIME) $(VIMUX) place tests/cases/tg_mux4_tree.toml --tries 1 --unproved
 
 test:
 	$(TIME) $(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R18 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
+The findings R1 to R24 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,36 @@ The findings R1 to R18 of the design review of the architecture are listed below
      - high
      - The break rule is in the CP-SAT model, cuts cover the mirror image, and a cell starts from its committed placement (cells/CELL.place.json, written by `make placements`). Folded fingers and cuts of finger reorderings wait for the drive-4 cells.
      - tests/test_route.py::test_first_try_is_kept_placement and test_kept_placement_fits; library:vimux_mux2_4 for fingers
+   * - R19
+     - The 4:1 tree at 18 sites has 6,457 lattice shapes and about 7.7 million assertions, because any net may take any shape. The maze sketch joined 7 of its 14 nets and then gave z3 no hint at all, and the first check had not ended after 9.5 minutes.
+     - high
+     - The sketch is a negotiated-congestion maze router that routes every net again in each of a fixed count of rounds and returns every net it joins. Each net's literals are kept to a corridor within a number of touch steps of its sketch, and every sketched shape is the z3 literal's initial value. Unroutable is claimed only from an unsat core that names no narrow corridor.
+     - tests/test_corridor.py (search, negotiation and corridor cases); `make capacity` for the tree, held by library:router:tg_mux4_tree
+   * - R20
+     - The side-break rule of the placer rests on a poly contact 0.255 um from a wall. A contact 0.34 um from the wall leaves exactly M1.b where the far side of a one-pitch break is a supply column with no Metal1 there, and the lattice had no such position.
+     - medium
+     - Every break offers the x positions that keep M1.b from the contact column on one side. The 9-site placement with a one-pitch break beside the select inverter is routed or proved unroutable before the rule is narrowed.
+     - tests/test_corridor.py::test_contact_position_beside_a_wall; `make capacity` tries the 9-site placement; library:vimux_mux2i_1:width holds the rule
+   * - R21
+     - A connection cut whose border was taken from the corridor alone reduces to false when the corridor is too narrow, and kept through a wider check it would make a false proof.
+     - high
+     - A literal exists for every shape beside a corridor (its halo) and is held false under the corridor's group, so every cut is written over the border it has on the whole lattice. Widening retires the narrow group, whose literal is then held false.
+     - tests/test_corridor.py::test_corridor_widens_to_join_a_net and test_unsat_with_a_narrow_corridor_widens
+   * - R22
+     - A corridor that is too narrow shows as a loose piece, not as an unsat, so a ladder driven by cores alone never widens.
+     - high
+     - A corridor widens as soon as a connection cut's border leaves it, or a second sketch of a loose net leaves it. A net that the sketch does not join starts at its join radius on the empty lattice and two more steps.
+     - tests/test_corridor.py::test_corridor_widens_to_join_a_net and test_unjoined_net_leaves_the_others_as_hints
+   * - R23
+     - The budgets counted z3's first check only; the grid and the sketch came before it, and the rule fault rerouted every cell in signoff's copy.
+     - medium
+     - The capacity case runs in `make capacity`, not in pytest. The rule fault's build redraws vimux_mux2i_1 alone. pytest rebuilds only vimux_einv_1 for its determinism and rule-fault tests and reads the other cells from make's build.
+     - the step times that CI prints; library:ci:pytest_budget while pytest is over its budget
+   * - R24
+     - Each rejected 4:1 placement could cost 15 minutes or more at the whole lattice and still end undecided.
+     - medium
+     - Widening stops at 4,000,000 assertions, and the placement is then undecided with its last core. A placement whose sketch leaves a net in clashes gets 30 rounds, one whose sketch is clear 200.
+     - tests/test_corridor.py::test_assertion_limit_just_past
 
 Second review
 -------------

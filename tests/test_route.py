@@ -531,24 +531,27 @@ def run_steps(copy, cell, steps):
     return None
 
 
-# the cell that a rebuild shows determinism and the rule fault on; make check has built the others
+# the smallest cell shows that a rebuild is byte-equal, and the cell of the rule fault's build shows
+# the loosened rule; make check has built both
 SMALLEST = "vimux_einv_1"
+LOOSENED_CELL = "vimux_mux2i_1"
 
 
 @pytest.fixture(scope="module")
 def builds(tmp_path_factory):
-    """route, draw and abstract the smallest cell from build/place, plainly and with the loosened rule"""
-    ready = [cell for cell in [SMALLEST] if (BUILD / "place" / f"{cell}.json").is_file()]
+    """route, draw and abstract the smallest cell from build/place, and the rule fault's cell with the loosened rule"""
+    plain = [cell for cell in [SMALLEST] if (BUILD / "place" / f"{cell}.json").is_file()]
+    patched = [cell for cell in [LOOSENED_CELL] if (BUILD / "place" / f"{cell}.json").is_file()]
     base = tmp_path_factory.mktemp("builds")
-    copies = {name: copy_tree(base / name, ready) for name in ("first", "patched")}
+    copies = {"first": copy_tree(base / "first", plain), "patched": copy_tree(base / "patched", patched)}
     failures = {}
     applied = subprocess.run(["patch", "-p1", "-i", str(LOOSENED)], cwd=copies["patched"],
                              capture_output=True, text=True)
     if applied.returncode:
-        failures.update({("patched", cell): f"patch failed:\n{applied.stdout}{applied.stderr}" for cell in ready})
-    jobs = [("first", cell, ("route", "draw", "abstract")) for cell in ready]
+        failures.update({("patched", cell): f"patch failed:\n{applied.stdout}{applied.stderr}" for cell in patched})
+    jobs = [("first", cell, ("route", "draw", "abstract")) for cell in plain]
     if not applied.returncode:
-        jobs += [("patched", cell, ("route", "draw")) for cell in ready]
+        jobs += [("patched", cell, ("route", "draw")) for cell in patched]
     with ThreadPoolExecutor(max_workers=len(jobs) or 1) as pool:
         results = list(pool.map(lambda job: run_steps(copies[job[0]], job[1], job[2]), jobs))
     for (name, cell, _), failure in zip(jobs, results):
@@ -656,11 +659,9 @@ def test_loosened_rule_values(loosened_rules):
 
 
 def test_loosened_rule_moves_layout(builds, kit):
-    cell = SMALLEST
+    cell = LOOSENED_CELL
     template = kit[0]
     original = built_file("gds", cell, "gds")
-    unpatched = output(builds, "first", cell, "gds", "gds")
-    assert unpatched.read_bytes() == original.read_bytes()
     if ("patched", cell) in builds.failures:
         raise PatchedBuildFailed(builds.failures["patched", cell])
     patched = output(builds, "patched", cell, "gds", "gds")
@@ -675,7 +676,8 @@ def test_loosened_rule_moves_layout(builds, kit):
 # cases that need one freedom of the lattice
 
 
-FREEDOMS = "library:router:freedom_cases: the sketch leaves the case unjoined, so it is not routed"
+FREEDOMS = ("library:router:freedom_cases: the sketch leaves a net in clashes, and 30 rounds of cuts end "
+            "without a joined routing")
 
 
 @pytest.mark.xfail(strict=True, raises=route.RouteError, reason=FREEDOMS)

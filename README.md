@@ -14,7 +14,7 @@ Both commands are run from the repository root.
 | `make check` | builds everything, runs pytest and ends with `signoff run signoff/vimux.toml` |
 | `make placements` | writes the accepted placement of each drawn cell to cells/CELL.place.json |
 | `make views` | copies the built LEF and Liberty into lef/ and lib/, then writes verilog/ from the copied Liberty |
-| `make capacity` | places and routes the router's capacity case, a transmission-gate 4:1 tree, with at most 4 tries; not part of `make check` |
+| `make capacity` | tries the 9-site placement of vimux_mux2i_1, then places and routes the router's capacity case, a transmission-gate 4:1 tree, with one try; not part of `make check` |
 
 `make check` passes when the tests pass and signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which CI prints after each run.
 
@@ -75,9 +75,15 @@ The router works on a lattice of optional shapes, each of which z3 may give to o
 | poly contacts | the three contact heights between the strips (0.26 um apart, so a split column takes one at the lowest and one at the highest), and the Metal1 rows in breaks |
 | via landings | the block router's grid, for each cell offset |
 
-Any net may take any free shape of the cell. An earlier version kept each net within two half pitches of its own gates and terminals, and with that limit the select nets of vimux_mux2i_1 could not reach the breaks they need. Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Two contact squares that overlap without being one square, or stand closer than Cnt.b, are never both drawn: merged they would be a contact bar under CntB.a1's 0.34 um. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
+Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Two contact squares that overlap without being one square, or stand closer than Cnt.b, are never both drawn: merged they would be a contact bar under CntB.a1's 0.34 um. Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. In every break the lattice also has the x positions 0.34 um from each contact column, where a poly contact's Metal1 keeps exactly M1.b from a wall on that column when the far side has no Metal1 at its height. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
 
-Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: on one placement of vimux_einv_1, z3 ran 120 to 220 s with integer or bit-vector depths and each time ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d, joins under M1.a or Gat.a, and a signal port whose Metal1 is in more than one piece (a pin is one piece, and the drawing refuses more) are cut the same way. To reach a model in few rounds, a quick maze routing of the lattice (the sketch) is made first. It routes net by net with negotiated costs, keeps every net clear of the others' spacing, and brings the shape that fills a gap of its own net. It joins the nets first without their pins, and only where that succeeds goes on to the cell offsets: at the first offset where each signal net, one after another, finds a way from its joined shapes to a pin clear of all other nets, those shapes are the sketch; where no offset gives that, each offset is negotiated again with the pins. Each net's sketch is a hint that z3 is asked to keep, and a hint in an unsat core is dropped. Where the sketch leaves a net unjoined, z3 gets 30 rounds to prove the placement unroutable, and the placement is otherwise rejected as unknown. After the first model, up to three steps ask for fewer shapes, each with 20 rounds and without the sketch; a step that does not end in a joined model keeps the routing found before it. The solver runs under a resource limit (`rlimit`) and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+The routing starts from a sketch, a negotiated-congestion maze routing of the whole lattice (vimux/sketch.py). In each of a fixed count of rounds every net is ripped up and routed again as a tree over its terminals, gates and rail, at a cost that grows for shapes that touch or come closer than a rule to another net's route, and with a history cost on shapes that clashed in earlier rounds. A step closer than a rule to a shape of its own net is taken only where a shape that fills the gap can be drawn. The nets are joined first without their pins, over the shapes that every cell offset keeps. Each signal net then looks for a way to a pin at each offset, and the offset that serves most is kept; where a net still clashes or has no pin, the nets are negotiated again there with their pins. The sketch returns every net that it joined, with the nets that end clear of all others.
+
+z3 sees each net only within its corridor (vimux/corridor.py): the shapes within 2 touch steps of its sketch, or, for a net that the sketch did not join, within its join radius on the empty lattice and two more steps. The join radius is the least number of steps around each piece of the net's own shapes at which the pieces meet and one of them reaches a pin. A net has literals on its corridor and on the shapes beside it (its halo). The halo literals are held false under the corridor's group (corridor:NET:STEPS), so every other constraint, and every cut below, is written as it would be on the whole lattice. A corridor is widened to 4 and 8 steps and then to the whole lattice when an unsat core names its group, when the border of a connection cut leaves it, or when a second sketch of a loose net leaves it. Widening retires the narrow group, whose literal is then held false. Past 4,000,000 assertions no corridor is widened, and the placement is left undecided with the groups that last asked for widening. A placement is proved unroutable only by an unsat core that names no narrow corridor.
+
+Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). This is not encoded as depth labels: on one placement of vimux_einv_1, z3 ran 120 to 220 s with integer or bit-vector depths and each time ended on its resource limit. Instead the router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d, necks under M1.a or Gat.a (a shape of the net over the neck must be drawn), and a signal port whose Metal1 is in more than one piece (a pin is one piece, and the drawing refuses more) are cut the same way. Every shape of the sketch is the initial value of its literal, and the sketch of each net that ends clear of the others is a hint that z3 is asked to keep; a hint in an unsat core is dropped. A net left in pieces is sketched again around the shapes that the model gives the other nets, and that sketch becomes its initial values and, where it is clear, its hint. A placement whose sketch is clear for every net gets 200 rounds of cuts, and one whose sketch leaves a net in clashes 30, after which it is rejected as undecided. Earlier versions asked for fewer shapes after the first model, and no such step ever ended in a joined model, so the first joined model is drawn. The solver runs under a resource limit (`rlimit`), a count of assertions and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+
+`python -m vimux try CELL "PLACEMENT"` routes one placement written as the place reports write it and prints the routing report, with the lattice size, net literals, assertions, each net's final corridor and the grid, sketch and z3 times.
 
 Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um). The template asks for two, and that row stays in signoff/pending.
 
@@ -94,7 +100,7 @@ The central cells must pass every check and route in the block before the rest a
 | vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |
 
-In a search from an empty build (`python -m vimux place vimux_mux2i_1` on 2026-12-20, pinned to two cores beside other runs), the first placement, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided within z3's rounds (185 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.54 s and z3 312 s in all. The same run for vimux_einv_1 took 6 tries at 6 sites, CP-SAT 0.46 s and z3 109 s. The routed placements are committed, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
+In a search from an empty build with the corridor router (`python -m vimux place CELL` with no kept placement, on 2026-12-20, pinned to two cores beside other runs), the first placement of vimux_mux2i_1, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided after 30 rounds (93 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.51 s and routing 117 s in all, of which the accepted placement took a 4.8 s grid, a 1.5 s sketch and 10.7 s of z3 in 3 checks. The same run for vimux_einv_1 took 6 tries at 6 sites, CP-SAT 0.57 s and routing 132 s, and routed MP_EN~+MN_EN MP_E MN_E MP_A+MN_A, a placement other than the committed one. The committed placements stay as they are, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
 
 The rest of the core follows.
 
@@ -146,7 +152,7 @@ The Verilog model of each cell takes its function from the topology and its spec
 
 | path | contents |
 | --- | --- |
-| vimux/ | the Python package: kit reader, topologies, placer, router, drawing, LEF writer, characteriser, Liberty reader and writer, Verilog writer |
+| vimux/ | the Python package: kit reader, topologies, placer, routing lattice (lattice.py), sketch (sketch.py), corridors (corridor.py) and z3 router (route.py), drawing, LEF writer, characteriser, Liberty reader and writer, Verilog writer |
 | cells/ | hand-written CDL schematic of each cell, and the generated placement of each drawn cell |
 | rules/ | rules/sg13g2.toml, generated from the kit deck, never edited |
 | scripts/ | the generator of the rule table |

@@ -37,33 +37,29 @@ def einv_1():
         {"Z": "!A"}, {"Z": "!EN"})
 
 
+def select_pair():
+    # the select inverter and the transmission gates into node M; the order of the devices
+    # sets the column numbers of the committed placements
+    return (p("MP_S", "S", "VDD", "SB"),
+            n("MN_S", "S", "VSS", "SB"),
+            p("MP_T0", "S", "A0", "M"),
+            n("MN_T1", "S", "A1", "M"),
+            p("MP_T1", "SB", "A1", "M"),
+            n("MN_T0", "SB", "A0", "M"))
+
+
 def mux2i_1():
-    # transmission gates into node M, then the output inverter
     return Topology(
         "vimux_mux2i_1", ("A0", "A1", "S"), ("Y",),
-        (p("MP_S", "S", "VDD", "SB"),
-         n("MN_S", "S", "VSS", "SB"),
-         p("MP_T0", "S", "A0", "M"),
-         n("MN_T1", "S", "A1", "M"),
-         p("MP_T1", "SB", "A1", "M"),
-         n("MN_T0", "SB", "A0", "M"),
-         p("MP_Y", "M", "VDD", "Y"),
-         n("MN_Y", "M", "VSS", "Y")),
+        select_pair() + inverter("Y", "M"),
         {"Y": "!((S&A1)|(!S&A0))"})
 
 
 def mux2_4():
-    # transmission gates into node M, then a buffer of drive 2 and drive 4 onto X
+    # a buffer of drive 2 and drive 4 onto X
     return Topology(
         "vimux_mux2_4", ("A0", "A1", "S"), ("X",),
-        (p("MP_S", "S", "VDD", "SB"),
-         n("MN_S", "S", "VSS", "SB"),
-         p("MP_T0", "S", "A0", "M"),
-         n("MN_T0", "SB", "A0", "M"),
-         p("MP_T1", "SB", "A1", "M"),
-         n("MN_T1", "S", "A1", "M"),
-         *inverter("XB", "M", 2),
-         *inverter("X", "XB", 4)),
+        select_pair() + inverter("XB", "M", 2) + inverter("X", "XB", 4),
         {"X": "(S&A1)|(!S&A0)"})
 
 

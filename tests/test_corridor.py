@@ -274,3 +274,35 @@ def test_contact_position_beside_a_wall(kit):
         assert f"pc_{wall + reach}_{y}_v" in names
     contact = next(e for e in grid.elements if e.name == f"pc_{wall + reach}_{frame.poly_contacts[0]}_v")
     assert contact.shapes["M1"][0][0] - (wall + round(rules["M1_a"] * 500)) == round(rules["M1_b"] * 1000)
+
+
+# a pin is one piece of metal1
+
+def pin_grid(metal_way):
+    """pieces 0 and 2 of signal net A, with metal1, joined by 1, which has poly alone; 3 and 4 are a
+    metal1 way around it where metal_way is set"""
+    boxes = {0: ("M1", (0, 0, 1, 1)), 1: ("poly", (1, 0, 2, 1)), 2: ("M1", (2, 0, 3, 1)),
+             3: ("M1", (0, 1, 2, 2)), 4: ("M1", (2, 1, 3, 2))}
+    edges = [(0, 1), (1, 2)] + ([(0, 3), (3, 4), (4, 2)] if metal_way else [])
+    grid = chain_grid(edges, 5)
+    for i, (layer, box) in boxes.items():
+        grid.elements[i].shapes = {layer: [box]}
+    for i in (0, 2):
+        grid.elements[i].net = "A"
+    grid.ports = ("A",)
+    return grid
+
+
+def test_pin_in_two_metal_pieces_is_joined_over_metal():
+    sketcher = sketch.Sketcher(pin_grid(True))
+    routes, clear = {"A": {1}}, {"A"}
+    sketcher.join_pins(routes, clear, 0)
+    assert routes["A"] == {1, 3, 4} and clear == {"A"}
+    assert len(sketcher.metal_pieces(routes["A"] | {0, 2})) == 1
+
+
+def test_pin_with_no_metal_way_is_not_clear():
+    sketcher = sketch.Sketcher(pin_grid(False))
+    routes, clear = {"A": {1}}, {"A"}
+    sketcher.join_pins(routes, clear, 0)
+    assert routes["A"] == {1} and clear == set()

@@ -1,7 +1,7 @@
 import heapq
 from dataclasses import dataclass, field
 
-from .lattice import OPTIONAL, piece_of, roots
+from .lattice import OPTIONAL, piece_of, roots, touching
 from .topology import SUPPLIES
 
 ROUNDS = 10
@@ -53,6 +53,11 @@ class Sketcher:
         for i, j, _, options in grid.close:
             self.fills.setdefault(i, []).append((j, options))
             self.fills.setdefault(j, []).append((i, options))
+        # metal1 shapes and the metal1 shapes they touch, for a pin's one piece of metal1
+        self.metal = [e.shapes.get("M1", ()) for e in elements]
+        self.metal_neighbours = [[j for j in self.neighbours[i] if self.metal[j] and any(
+            touching(a, b) for a in self.metal[i] for b in self.metal[j])] if self.metal[i] else []
+            for i in range(self.size)]
 
     def zone(self, shapes):
         found = set()
@@ -98,14 +103,14 @@ class Sketcher:
             banned |= bad
         return found
 
-    def search(self, tree, goals, usable, cost, held=(), banned=()):
+    def search(self, tree, goals, usable, cost, held=(), banned=(), neighbours=None):
         """the cheapest trail from a tree of shapes to a goal, or None; a shape closer than its rule
         to one the net holds is taken only where a shape that fills the gap can be"""
         best = {i: 0.0 for i in tree}
         before = {}
         queue = [(0.0, i) for i in sorted(tree)]
         heapq.heapify(queue)
-        neighbours = self.neighbours
+        neighbours = neighbours or self.neighbours
         held = set(tree) | set(held)
         verdict = {}
 
@@ -241,6 +246,45 @@ class Sketcher:
                 found[net] = self.filled(tree | set(trail), usable) - tree
         return found
 
+    def metal_pieces(self, tree):
+        """the metal1 pieces of a set of shapes, as sets of shapes"""
+        left = {i for i in tree if self.metal[i]}
+        pieces = []
+        while left:
+            piece = piece_of(min(left), left, self.metal_neighbours)
+            left -= piece
+            pieces.append(piece)
+        return pieces
+
+    def join_pins(self, routes, clear, offset):
+        """each routed signal net's metal1 joined in one piece, its pin, over metal1 alone and clear
+        of every other net; a net that this fails for is no longer clear"""
+        outside = self.elsewhere(offset)
+        for net in sorted(routes):
+            if net not in self.signal:
+                continue
+            tree = self.own[net] | routes[net]
+            pieces = self.metal_pieces(tree)
+            if len(pieces) < 2:
+                continue
+            others = set()
+            for other in self.nets:
+                if other != net:
+                    others |= self.own[other] | routes.get(other, set())
+            usable = self.usable(net, self.zone(others) | outside)
+            start = next((p for p in pieces if any(self.landing[i] for i in p)), max(pieces, key=len))
+            while len(pieces) > 1:
+                goals = set().union(*(p for p in pieces if not p & start))
+                trail = self.search(start, goals, usable, [1.0] * self.size, tree,
+                                    neighbours=self.metal_neighbours)
+                if trail is None:
+                    clear.discard(net)
+                    break
+                tree = self.filled(tree | set(trail), usable)
+                pieces = self.metal_pieces(tree)
+                start = next(p for p in pieces if p & start)
+            routes[net] = tree - self.own[net]
+
     def run(self, rounds=ROUNDS, pin_rounds=PIN_ROUNDS):
         """every net that the rounds join, with a pin at one cell offset where it finds one"""
         routes, clear, history, done = self.negotiate(self.nets, None, rounds)
@@ -251,6 +295,7 @@ class Sketcher:
         if len(ways[offset]) == len(wanted) and clear == set(routes):
             for net, trail in ways[offset].items():
                 routes[net] = routes[net] | trail
+            self.join_pins(routes, clear, offset)
             return Sketch(routes, clear, set(wanted), offset, done)
         # the pins are negotiated with the nets at the offset that served most
         pinned, clear, _, more = self.negotiate(self.nets, offset, pin_rounds, history, pinned=True)
@@ -260,9 +305,13 @@ class Sketcher:
                 clear.discard(net)
         reached = {net for net in pinned if net in self.signal
                    and any(self.landing[i] for i in pinned[net])}
+        self.join_pins(pinned, clear, offset)
         return Sketch(pinned, clear, reached, offset, done + more)
 
     def reroute(self, nets, taken, offset, rounds=PIN_ROUNDS):
         """routes of some nets, with pins at the given offset, around the shapes the others have taken"""
         routes, clear, _, _ = self.negotiate(nets, offset, rounds, pinned=True, taken=taken)
-        return routes, clear
+        everything = {net: {i for i, n in taken.items() if n == net} for net in set(taken.values())}
+        everything.update(routes)
+        self.join_pins(everything, clear, offset)
+        return {net: everything[net] for net in routes}, clear

@@ -89,12 +89,17 @@ def forced_breaks_only(placement, columns, topology):
     slots = placement.slots
     runs = select_runs(topology, columns)
     for index, slot in enumerate(slots):
-        if isinstance(slot, Break) and slot.size == 2:
-            left, right = slots[index - 1], slots[index + 1]
-            assert clash(columns[left.column], columns[right.column], left, right), \
+        if not isinstance(slot, Break):
+            continue
+        left, right = slots[index - 1], slots[index + 1]
+        # a stage beside a column whose gate it drives stands apart, in a break that the spare
+        # width may widen
+        drives = place.drives(columns[left.column], columns[right.column])
+        if slot.size == 2:
+            assert clash(columns[left.column], columns[right.column], left, right) or drives, \
                 f"break between columns that could share: {placement.describe(columns)}"
-        if isinstance(slot, Break) and slot.size > 2:
-            assert runs, f"wide break without a select run: {placement.describe(columns)}"
+        if slot.size > 2:
+            assert runs or drives, f"wide break without a select run: {placement.describe(columns)}"
 
 
 def reversed_topology(topology):
@@ -329,7 +334,8 @@ def test_einv_narrowest_come_first(kit):
     frame = frame_of(topology, kit)
     columns = pair_columns(topology)
     expected = narrowest(topology, columns, frame)
-    assert len(expected) == 32
+    # 32 before the break between a stage and the gate it drives; 12 keep the EN inverter off MP_E
+    assert len(expected) == 12
     placer = Placer(topology, frame)
     found = set()
     for _ in expected:
@@ -485,10 +491,10 @@ def test_cut_takes_swapped_fingers(kit):
     assert [c.label for c in columns] == ["MP_XB+MN_XB", "MP_X_0+MN_X_0", "MP_X_1+MN_X_1"]
     assert place.alike(columns) == [(0,), (1, 2), (1, 2)]
 
-    def blind(placement):
+    def blind(placement, sized=False):
         # the placement with its fingers told apart only by where they stand
-        return tuple("|" if isinstance(s, Break) else (columns[s.column].p.gate, s.p_flip, s.n_flip)
-                     for s in placement.slots)
+        return tuple((f"|{s.size}" if sized else "|") if isinstance(s, Break)
+                     else (columns[s.column].p.gate, s.p_flip, s.n_flip) for s in placement.slots)
 
     placer = Placer(topology, frame)
     first = placer.solve()
@@ -501,15 +507,17 @@ def test_cut_takes_swapped_fingers(kit):
     expected = {blind(p) for p in least}
     assert len(least) == 2 * len(expected)
     offered = [first]
-    for _ in least:
+    # the break before the fingers may be one pitch or one and a half at the same width
+    for _ in range(2 * len(least) + 1):
         placement = placer.solve()
         if placement.sites > first.sites:
             break
         offered.append(placement)
         placer.cut(placement)
+    assert placement.sites == first.sites + 1
     assert twin not in offered
-    assert len({blind(p) for p in offered}) == len(offered) == len(expected)
-    assert placer.solve().sites == first.sites + 1
+    assert len({blind(p, sized=True) for p in offered}) == len(offered)
+    assert {blind(p) for p in offered} == expected
 
 
 # topology files
@@ -573,3 +581,20 @@ def test_fits(kit):
     # a break of a width the placer never offers
     assert place.fits(Placement((left, Break(4), right), placement.sites), columns)
     assert not place.fits(Placement((left, Break(5), right), placement.sites), columns)
+
+
+def test_stage_that_drives_a_gate_stands_apart(kit):
+    # XB, the first inverter's output, is the gate of both X fingers: the first inverter shares no
+    # contact column with a finger, in CP-SAT's placement and in the brute force's alike
+    topology = case("buffer_fingers")
+    frame = frame_of(topology, kit)
+    columns = pair_columns(topology)
+    first, finger = columns[0], columns[1]
+    assert place.drives(first, finger) and place.drives(finger, first)
+    assert not place.drives(columns[1], columns[2])
+    placement = Placer(topology, frame).solve()
+    slots = placement.slots
+    for left, right in zip(slots, slots[1:]):
+        if isinstance(left, Slot) and isinstance(right, Slot):
+            assert 0 not in (left.column, right.column), placement.describe(columns)
+    assert placement.sites == brute_force(topology, frame)

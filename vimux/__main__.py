@@ -116,6 +116,8 @@ def do_place(args):
     rules, template = _setting()
     topology = _topology(args.cell)
     options = {"max_tries": args.tries} if args.tries else {}
+    if args.least_sites:
+        options["min_sites"] = args.least_sites
     result = generate.generate(topology, template, rules, first=_previous(topology),
                                take_unproved=args.unproved, **options)
     routing = result.routing
@@ -311,6 +313,8 @@ def main(argv=None):
         step.add_argument("cell")
         if name == "place":
             step.add_argument("--tries", type=int, default=None, help="placements tried at most")
+            step.add_argument("--least-sites", type=int, default=None,
+                              help="search from this width in sites, past narrower placements already tried")
             step.add_argument("--unproved", action="store_true",
                               help="take a placement that CP-SAT did not prove narrowest")
         step.set_defaults(run=run)

@@ -59,10 +59,11 @@ def frame_for(topology, template, rules):
 
 
 def generate(topology, template, rules, max_tries=None, max_sites=None, first=None, take_unproved=False,
-             **route_options):
+             min_sites=None, **route_options):
     max_tries = MAX_TRIES if max_tries is None else max_tries
     frame = frame_for(topology, template, rules)
     placer = Placer(topology, frame, max_sites)
+    placer.min_sites = min_sites
     placer.take_unproved = take_unproved
     result = Result(None)
     for _ in range(max_tries):

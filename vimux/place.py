@@ -218,9 +218,23 @@ def clash(left, right, left_slot, right_slot):
     return False
 
 
+def drives(left, right):
+    """whether either column's diffusion carries a gate net of the other: such neighbours leave no
+    room between their contact columns for the poly contact of that gate, so a break stands
+    between them"""
+    def diffusion(column):
+        return {net for d in column.devices for net in (d.source, d.drain)}
+
+    def gates(column):
+        return {d.gate for d in column.devices}
+
+    return bool(diffusion(left) & gates(right) or diffusion(right) & gates(left))
+
+
 def slots_for(columns, order, flips, runs=()):
-    """breaks only where neighbours clash; a select run has a break of one and a half pitches on
-    each side and of two on a side it drives; None where a run ends the row"""
+    """breaks only where neighbours clash or one drives the other's gate; a select run has a break
+    of one and a half pitches on each side and of two on a side it drives; None where a run ends
+    the row"""
     wide = {}
     for run, driven in runs:
         positions = [i for i, c in enumerate(order) if c in run]
@@ -240,7 +254,8 @@ def slots_for(columns, order, flips, runs=()):
         if slots:
             if index - 1 in wide:
                 slots.append(Break(wide[index - 1]))
-            elif clash(columns[slots[-1].column], columns[column], slots[-1], slot):
+            elif (clash(columns[slots[-1].column], columns[column], slots[-1], slot)
+                  or drives(columns[slots[-1].column], columns[column])):
                 slots.append(Break(2))
         slots.append(slot)
     return tuple(slots)
@@ -331,6 +346,10 @@ class Placer:
 
         for c, d in itertools.permutations(range(count), 2):
             if set(columns[c].devices) & set(columns[d].devices):
+                continue
+            if drives(columns[c], columns[d]):
+                for s in range(slot_count - 1):
+                    model.AddBoolOr([at[c][s].Not(), at[d][s + 1].Not()])
                 continue
             conditions = []
             for kind in ("p", "n"):

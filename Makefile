@@ -1,4 +1,4 @@
-CELLS := vimux_einv_1 vimux_mux2i_1
+CELLS := vimux_einv_1 vimux_mux2i_1 vimux_mux2_4
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -26,7 +26,7 @@ CHARACTERISER := vimux/characterise.py vimux/logic.py vimux/kit.py vimux/cells.p
 # ngspice runs at once, one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all template rules place route draw layout abstract lef views placements extract characterise model capacity test signoff check clean
+.PHONY: all template rules place route draw layout abstract lef views placements again extract characterise model capacity test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout abstract
@@ -87,6 +87,16 @@ views: $(LEF) $(LIBS)
 	cp $(LIBS) lib/
 	@$(MAKE) --no-print-directory model
 	cp $(VERILOG) verilog/
+
+# one cell made again after a change to it alone (the buffer fault's build): placed, routed, drawn,
+# abstracted and extracted, characterised at the typical corner, and merged with the other cells'
+# fragments as they stand
+again:
+	@test -n "$(CELL)" || { echo "again: name the cell, as in make again CELL=vimux_mux2_4"; exit 1; }
+	rm -f build/place/$(CELL).json
+	$(MAKE) --no-print-directory build/lef/$(CELL).lef build/extracted/$(CELL).spice
+	$(TIME) $(VIMUX) characterise $(CELL) --corner typ_1p20V_25C --jobs $(JOBS)
+	$(VIMUX) merge typ_1p20V_25C $(CELLS)
 
 # keep the routed placements beside the schematics, so that a clean build starts from them
 placements: $(PLACED)

@@ -31,17 +31,17 @@ The findings R1 to R24 of the design review of the architecture are listed below
      - Every side state at every point of every table at two corners is about 22,000 ngspice runs, 55 to 160 minutes on two cores.
      - high
      - Side states are compared at the four corner points of each table and the table is filled in the slowest. One pulse gives both edges, each ngspice runs one thread, and CI prints the time of each step.
-     - library:corner:typ_1p20V_25C and library:corner:slow_1p08V_125C
+     - signoff's arcs check at both corners of signoff/vimux.toml, and the time of each characterisation step that make prints in CI
    * - R5
      - With one Liberty file per corner the buffer fault characterises every cell again, and the rule fault repeats the whole check, so the faults alone exceed the CI budget.
      - high
      - Liberty is written as one fragment per cell and corner and merged per corner. Each fault's build remakes only what its patch touches.
-     - library:fault:buffer_first_inverter and library:corner:typ_1p20V_25C
+     - the fault entry of tests/faults/mux2_4_buffer_equal.patch, whose build (`make again CELL=vimux_mux2_4`) remakes vimux_mux2_4 alone and merges the other cells' fragments as they stand
    * - R6
      - A drive-4 cell with the load indices of drive 1 covers a quarter of the kit's range.
      - medium
      - Load indices scale with drive as the kit's do (0.3 pF at drive 1, 1.2 pF at drive 4).
-     - library:corner:typ_1p20V_25C and library:corner:slow_1p08V_125C
+     - tests/test_characterise.py::test_load_index_follows_the_kit_cell_of_equal_drive and test_each_cell_has_the_load_index_of_the_kit_inverter_of_its_drive (each cell of the committed Liberty at both corners)
    * - R7
      - A correct Dadda reduction uses n - 1 half adders and n^2 - 4n + 3 full adders (3 at n = 4, 35 at n = 8). The hybrid full adder study's H^2 - 4H + 5 gives 5 and 37.
      - medium
@@ -66,7 +66,7 @@ The findings R1 to R24 of the design review of the architecture are listed below
      - The first-inverter fault widens vimux_mux2_4 by two to three sites, so its LEF fails rebuilt before any Liberty figure is compared.
      - high
      - The fault entry names the Liberty item of rebuilt, and its build redraws, extracts and characterises the cell.
-     - library:fault:buffer_first_inverter
+     - the fault entry of tests/faults/mux2_4_buffer_equal.patch, caught by rebuilt:lib/vimux_typ_1p20V_25C.lib (60 entries differ, the area among them) in a signoff run with --only faults -v on 2026-12-20
    * - R12
      - The narrowest order of vimux_mux2i_1 (one diffusion break, 7 sites) was not routed, so a placer that fixes the narrowest order first fails the cell.
      - high
@@ -101,7 +101,7 @@ The findings R1 to R24 of the design review of the architecture are listed below
      - Each mux cell fails at its least width, and cuts of one placement and its mirror let reordered copies of a rejected placement return, so the tries of the six mux cells would take 836 to 2,584 core-s against the 1,200 core-s of the layout step.
      - high
      - The break rule is in the CP-SAT model, cuts cover the mirror image, and a cell starts from its committed placement (cells/CELL.place.json, written by `make placements`). Folded fingers and cuts of finger reorderings wait for the drive-4 cells.
-     - tests/test_route.py::test_first_try_is_kept_placement and test_kept_placement_fits; library:vimux_mux2_4 for fingers
+     - tests/test_route.py::test_first_try_is_kept_placement and test_kept_placement_fits; tests/test_place.py::test_cut_takes_swapped_fingers for fingers
    * - R19
      - The 4:1 tree at 18 sites has 6,457 lattice shapes and about 7.7 million assertions, because any net may take any shape. The maze sketch joined 7 of its 14 nets and then gave z3 no hint at all, and the first check had not ended after 9.5 minutes.
      - high

@@ -128,6 +128,30 @@ def test_load_index_follows_the_kit_cell_of_equal_drive():
         assert characterise.SLEWS == pytest.approx(slews)
 
 
+@pytest.mark.parametrize("corner", [TYPICAL, "slow_1p08V_125C"])
+def test_each_cell_has_the_load_index_of_the_kit_inverter_of_its_drive(corner):
+    # R6: read from the committed Liberty, each output's tables span the loads of sg13g2_inv_N
+    kit = liberty.read(Path(characterise.model_folder())
+                       / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib")
+    ours = liberty.read(Path("lib") / f"vimux_{corner}.lib")
+    checked = []
+    for name in cells.CELLS:
+        cell = ours.first("cell", name)
+        if cell is None:
+            continue
+        strength = characterise.drive(name)
+        _, expected, _ = liberty.table(kit.first("cell", f"sg13g2_inv_{strength}").first("pin", "Y")
+                                       .first("timing").first("cell_rise"))
+        for output in cells.cell(name).outputs:
+            for timing in cell.first("pin", output).all("timing"):
+                for kind in ("cell_rise", "cell_fall"):
+                    group = timing.first(kind)
+                    if group is not None:
+                        assert liberty.table(group)[1] == pytest.approx(expected), (name, kind)
+        checked.append(name)
+    assert "vimux_mux2_4" in checked and "vimux_einv_1" in checked
+
+
 # inputs that must fail
 
 def test_missing_netlist_fails(tmp_path):

@@ -14,6 +14,7 @@ Both commands are run from the repository root.
 | `make check` | builds everything, runs pytest and ends with `signoff run signoff/vimux.toml` |
 | `make placements` | writes the accepted placement of each drawn cell to cells/CELL.place.json |
 | `make views` | copies the built LEF and Liberty into lef/ and lib/, then writes verilog/ from the copied Liberty |
+| `make again CELL=NAME` | places, routes, draws, abstracts and extracts one cell again, characterises it at the typical corner and merges the typical Liberty with the other cells' fragments as they stand; the build of the buffer fault |
 | `make capacity` | tries the 9-site placement of vimux_mux2i_1, then places and routes the router's capacity case, a transmission-gate 4:1 tree, with one try; not part of `make check` |
 
 `make check` passes when the tests pass and signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which CI prints after each run.
@@ -51,7 +52,7 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | block | OpenROAD-flow-scripts | build/block/6_final.odb and 6_final.gds | later |
 | study | Yosys, OpenSTA, OpenROAD | doc/synthesis.rst | later |
 
-Placement and routing iterate. When the router rejects a placement, that placement and its mirror image are cut from the CP-SAT model and the next placement is tried, up to 30 tries, looking at wider placements after 10 failures at one width. A placement is rejected when z3 proves it unroutable (status unsat, with the groups of its core) or when the router cannot decide it within its limits (status unknown). build/reports/CELL.place.txt lists every placement tried, and describes the routing of the accepted one: its width, offset, solve counts and the Metal1 rows that carry horizontal runs. The place step writes that routing too, so the route step finds it up to date and the report describes the drawn cell.
+Placement and routing iterate. When the router rejects a placement, that placement and its mirror image are cut from the CP-SAT model and the next placement is tried, up to 30 tries, looking at wider placements after 10 failures at one width. `python -m vimux place CELL --least-sites N` starts the search at N sites, past narrower widths that an earlier search left undecided. A placement is rejected when z3 proves it unroutable (status unsat, with the groups of its core) or when the router cannot decide it within its limits (status unknown). build/reports/CELL.place.txt lists every placement tried, and describes the routing of the accepted one: its width, offset, solve counts and the Metal1 rows that carry horizontal runs. The place step writes that routing too, so the route step finds it up to date and the report describes the drawn cell.
 
 The place step tries a kept placement first: the one left in build/place/CELL.json by an earlier build, or else the committed cells/CELL.place.json, while its columns still fit the topology. A change that keeps the device structure (a planted fault, a new rule value) is then routed again without a new search, and a clean build starts from the committed placement. `make placements` writes cells/CELL.place.json from build/place/ and marks it as generated. A clean build gives the same cell every time.
 
@@ -61,7 +62,7 @@ The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_
 
 ## Placer
 
-Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. A select pair's run never ends the row and has a break of at least one and a half pitches on each side, and where its inside node drives a gate elsewhere, the break on the side of that gate is two pitches wide. The outer columns of a split run are Metal1 walls, so each select gate end that leaves the run sideways needs a poly contact outside it, and a contact 0.255 um from a wall (a one-pitch break or a cell end) leaves 0.095 um of Metal1 space against M1.b's 0.18 um; a run in common-gate pairing crosses its two data nets instead, and each of them leaves on its own side. With this rule vimux_mux2i_1's least width is 10 sites, and its second placement routes (see Cells). The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
+Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. A select pair's run never ends the row and has a break of at least one and a half pitches on each side, and where its inside node drives a gate elsewhere, the break on the side of that gate is two pitches wide. The outer columns of a split run are Metal1 walls, so each select gate end that leaves the run sideways needs a poly contact outside it, and a contact 0.255 um from a wall (a one-pitch break or a cell end) leaves 0.095 um of Metal1 space against M1.b's 0.18 um; a run in common-gate pairing crosses its two data nets instead, and each of them leaves on its own side. With this rule vimux_mux2i_1's least width is 10 sites, and its second placement routes (see Cells). Two neighbours where the diffusion of one carries a gate net of the other, as the first inverter of a buffer beside a finger of the second, have a break between them: with the two sharing a contact column, the router left every such 15-site placement of vimux_mux2_4 that it tried undecided, the poly contact of the second inverter's gates having no lattice position between the first inverter's output column and the gates. The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
 
 ## Router
 
@@ -96,11 +97,13 @@ The central cells must pass every check and route in the block before the rest a
 | cell | function | drive | nearest kit cell | drawn now |
 | --- | --- | --- | --- | --- |
 | vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | yes, 10 sites (4.80 um) against the bar of 9 (see signoff/pending) |
-| vimux_mux2_4 | X = S ? A1 : A0 | 4 | sg13g2_mux2_2 | no |
+| vimux_mux2_4 | X = S ? A1 : A0 | 4 | sg13g2_mux2_2 | yes, 16 sites (7.68 um) against 11 (5.28 um) for sg13g2_mux2_2 |
 | vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |
 
 In a search from an empty build with the corridor router (`python -m vimux place CELL` with no kept placement, on 2026-12-20, pinned to two cores beside other runs), the first placement of vimux_mux2i_1, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided after 30 rounds (93 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.51 s and routing 117 s in all, of which the accepted placement took a 4.8 s grid, a 1.5 s sketch and 10.7 s of z3 in 3 checks. The same run for vimux_einv_1 took 6 tries at 6 sites, CP-SAT 0.57 s and routing 132 s, and routed MP_EN~+MN_EN MP_E MN_E MP_A+MN_A, a placement other than the committed one. The committed placements stay as they are, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
+
+vimux_mux2_4 ends in two fingers of a unit inverter onto XB and four onto X. In a search from an empty build (`python -m vimux place vimux_mux2_4 --tries 30 --unproved`, 2026-12-20, beside other runs) CP-SAT's placements at 15 sites put the select inverter between the X fingers and the select run and the XB fingers at the far end; the first two were left undecided after 138 s and 189 s (four more at 15 sites under the earlier break rules, also on 2026-12-20, after 96 to 153 s). A second search started at 16 sites (`--least-sites 16`) routed its first placement, MP_X_1+MN_X_1 MP_X_0~+MN_X_0~ MP_X_3+MN_X_3 MP_X_2~+MN_X_2~ |1.5| MP_XB_1~+MN_XB_1~ MP_XB_0+MN_XB_0 |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |1.5| MP_S+MN_S: CP-SAT 62 s (not proved narrowest), routing 58 s, of which the accepted placement took a 9.8 s grid, a 5.8 s sketch and 20.6 s of z3 in 13 checks, at 673,856 assertions with every corridor at 2 steps. That placement is committed. At 0.0966 ns input slew and 46.8 fF (the second point of the kit's drive-2 tables) in the committed typical Liberty, A0 to X takes 139 ps rising and 134 ps falling, with 57 ps and 45 ps output transitions; sg13g2_mux2_2 takes 206 ps and 239 ps, with 109 ps and 102 ps. A0's capacitance is 6.4 fF against 2.8 fF, and the leakage is 465 pW against 309 pW.
 
 The rest of the core follows.
 

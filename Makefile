@@ -19,14 +19,20 @@ ROUTED := $(CELLS:%=build/route/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# the kit cells that the drive and tristate_leak benches hold the vimux cells against
+REFERENCES := sg13g2_inv_1 sg13g2_einvn_2
+REFERENCE_NETLISTS := $(REFERENCES:%=build/extracted/%.spice)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 LIBS := $(CORNERS:%=build/lib/vimux_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := vimux/characterise.py vimux/logic.py vimux/kit.py vimux/cells.py vimux/topology.py signoff/vimux.limits.toml
+BLOCK := build/block
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_SOURCES := $(wildcard flow/block/*)
 # ngspice runs at once, one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all template rules place route draw layout abstract lef views placements again extract characterise model capacity test signoff check clean
+.PHONY: all template rules place route draw layout abstract lef views placements again block extract characterise model capacity test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout abstract
@@ -47,7 +53,7 @@ place: $(PLACED)
 route: $(ROUTED)
 draw layout: $(GDS)
 abstract lef: $(LEF)
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(REFERENCE_NETLISTS)
 characterise: $(LIBS)
 model: $(VERILOG)
 
@@ -65,6 +71,10 @@ build/lef/%.lef: build/gds/%.gds
 
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
+
+# the kit's own layout, extracted as signoff's benches take it
+build/extracted/sg13g2_%.spice:
+	$(SIGNOFF) extract $(CONFIG) sg13g2_$*
 
 # one Liberty fragment for each cell and corner, so that a changed cell is characterised alone
 define corner_rules
@@ -108,6 +118,18 @@ capacity:
 	$(TIME) $(VIMUX) try vimux_mux2i_1 "MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |1| MP_S+MN_S"
 	$(TIME) $(VIMUX) place tests/cases/tg_mux4_tree.toml --tries 1 --unproved
 
+# the routed block: OpenROAD-flow-scripts from flow/block/config.mk, in a work folder of its own,
+# with the committed LEF and Liberty and the built GDS
+block: $(BLOCK)/6_final.odb
+
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)/work
+	$(TIME) cd $(BLOCK)/work && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(MAKE) --no-print-directory \
+		-f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk VIMUX_ROOT=$(CURDIR) \
+		NUM_CORES=$(JOBS) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
+	cp $(BLOCK)/work/results/ihp-sg13g2/vimux_block/base/6_final.gds $(BLOCK)/6_final.gds
+	cp $(BLOCK)/work/results/ihp-sg13g2/vimux_block/base/6_final.odb $(BLOCK)/6_final.odb
+
 test:
 	$(TIME) $(PYTHON) -m pytest -q tests
 
@@ -115,6 +137,7 @@ signoff:
 	$(TIME) $(SIGNOFF) run $(CONFIG)
 
 check: all
+	@$(MAKE) --no-print-directory block
 	@$(MAKE) --no-print-directory test
 	@$(MAKE) --no-print-directory signoff
 

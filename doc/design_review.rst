@@ -21,12 +21,12 @@ The findings R1 to R24 of the design review of the architecture are listed below
      - Doubling the stacked devices gave vimux_ebuf_4 the output stack of sg13g2_ebufn_8, whose leakage is about 1.8 times that of sg13g2_ebufn_4, so tristate_leak would fail by design.
      - high
      - Every device of a stack gets the widths of sg13g2_inv_N. Leakage is compared per um of stack width with sg13g2_einvn_2, at most 1.2 times.
-     - library:vimux_ebuf_4 and library:bench:tristate_leak
+     - benches/tristate_leak.sp and its spec row (vimux_einv_1 against sg13g2_einvn_2, at both corners); library:vimux_ebuf_4 for the stacked buffer
    * - R3
      - The drive row named no load or input slew, and at light loads the internal stages set the output transition, so the ratio said nothing about drive.
      - medium
      - The row is taken at 0.0966 ns input slew and 0.3 pF per unit of drive, against sg13g2_inv_1 or sg13g2_einvn_2 at their own scaled loads.
-     - library:bench:drive
+     - benches/drive.sp and its spec row at both corners; tests/test_benches.py (the ratio against two separate decks, and the recorded case at 1 fF)
    * - R4
      - Every side state at every point of every table at two corners is about 22,000 ngspice runs, 55 to 160 minutes on two cores.
      - high
@@ -51,7 +51,7 @@ The findings R1 to R24 of the design review of the architecture are listed below
      - The platform's MATCH_CELL_FOOTPRINT lets the resizer swap a vimux mux for a kit mux of the same footprint, so the block may stop using every cell.
      - medium
      - The vimux instances of the block are set dont_touch.
-     - vimux:routed
+     - flow/block/dont_touch.tcl, and signoff's routed check on the block of `make block`
    * - R9
      - On the 0.42 um track grid Metal1 wires are 0.26 um apart, so loosening M1_b anywhere up to 0.26 um leaves the GDS unchanged and the rule fault is missed.
      - high

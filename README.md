@@ -11,9 +11,10 @@ Both commands are run from the repository root.
 | command | result |
 | --- | --- |
 | `make` | builds the library: GDS, LEF, extracted netlist, Liberty at both corners and Verilog for every drawn cell |
-| `make check` | builds everything, runs pytest and ends with `signoff run signoff/vimux.toml` |
+| `make check` | builds everything and the routed block, runs pytest and ends with `signoff run signoff/vimux.toml` |
 | `make placements` | writes the accepted placement of each drawn cell to cells/CELL.place.json |
 | `make views` | copies the built LEF and Liberty into lef/ and lib/, then writes verilog/ from the copied Liberty |
+| `make block` | runs OpenROAD-flow-scripts on flow/block to build/block/6_final.odb and 6_final.gds, the routed block that signoff reads; part of `make check` |
 | `make again CELL=NAME` | places, routes, draws, abstracts and extracts one cell again, characterises it at the typical corner and merges the typical Liberty with the other cells' fragments as they stand; the build of the buffer fault |
 | `make capacity` | tries the 9-site placement of vimux_mux2i_1, then places and routes the router's capacity case, a transmission-gate 4:1 tree, with one try; not part of `make check` |
 
@@ -150,6 +151,35 @@ A cell whose function and pins are those of a kit family shares that family's ce
 Each cell and corner is written as a fragment under build/lib/CORNER/, and `vimux merge` joins the fragments of a corner into build/lib/vimux_CORNER.lib, so a changed cell is characterised alone. A missing or garbled netlist, an ngspice error or an output that does not settle stops the characteriser with a message and no fragment.
 
 The Verilog model of each cell takes its function from the topology and its specify delays from the committed typical Liberty in lib/, at the second slew (0.0966 ns) and the second load of the cell's drive (0.0234 pF at drive 1), rounded to 1 ps. A rebuilt Liberty that differs from the committed one within signoff's 1 % therefore cannot move verilog/. A tri-state output has the six delays (t01, t10, t0z, tz1, t1z, tz0), where t01 and t10, which the enable pin cannot cause, repeat the enable delays.
+
+## Own benches
+
+benches/drive.sp and benches/tristate_leak.sp are signoff's [[bench]] entries, and their rows drive (0.80 to 1.25) and tristate_leak (at most 1.2) are [[spec]] rows of signoff/vimux.toml, held at both corners on the extracted netlists. The kit cells they hold the vimux cells against, sg13g2_inv_1 and sg13g2_einvn_2, come from their own layout, extracted by `signoff extract` (`make extract` writes build/extracted/sg13g2_inv_1.spice and sg13g2_einvn_2.spice for the tests).
+
+- drive: the output transition (20 to 80 %) at 0.0966 ns input slew and 0.3 pF per unit of drive, over that of sg13g2_inv_1 at 0.3 pF for a plain last stage, or of sg13g2_einvn_2 at 0.6 pF for a stacked one. One ratio for each cell and output edge. At light loads the internal stages set the transition: at 1 fF vimux_mux2_4's ratios are 0.45 rising and 0.52 falling (tests/test_benches.py keeps this as a recorded case).
+- tristate_leak: the current into Z of a disabled vimux_einv_1, with Z held at either rail and A at either level, per um of the stack that leaks (NMOS 0.74 um with Z high, PMOS 1.12 um with Z low), over that of sg13g2_einvn_2 (1.48 um and 2.24 um).
+
+In a signoff run on 2026-12-20 (`signoff run signoff/vimux.toml --only spec`), the twelve drive ratios (six at each corner) were 1.000 to 1.003, and the eight tristate_leak ratios 1.000 to 1.004: the last stages have the widths of the kit cells, and at these loads nothing else counts. tests/test_benches.py holds vimux_mux2_4's drive ratios against two separate decks (vimux_mux2_4 alone at 1.2 pF and sg13g2_inv_1 alone at 0.3 pF) within 1 %.
+
+## Routed block
+
+flow/block holds vimux_block: ten kit flip-flops and a few kit gates from synthesis around one instance of each drawn vimux cell, with vimux_einv_1's tri-state output on an output port of its own (z). `make block` runs OpenROAD-flow-scripts on it in build/block/work and copies 6_final.odb and 6_final.gds to build/block, which signoff's routed check reads. The vimux instances are set dont_touch before floorplanning (flow/block/dont_touch.tcl), since the platform's MATCH_CELL_FOOTPRINT would let the resizer swap a vimux mux for a kit mux of the same footprint. With dont_touch set before the platform's own global_connect, the block's LVS found the vimux cells' supply pins open (2026-12-20), so the hook joins them first, with the platform's patterns. The flow's `make lvs` is not used.
+
+In a run on 2026-12-20 (six cores of eight, beside other runs) synthesis gave 18 cells, 599 um2 (three of them vimux cells, 58 um2), in a 160 x 160 um die; the flow took 98 s, and signoff's routed check found no DRC violation and 2,562 devices matching in LVS. vimux_mux4_2 joins the block once it is drawn.
+
+## Using vimux in an OpenROAD-flow-scripts design
+
+Taken from flow/block/config.mk, with VIMUX_ROOT the path of this repository after `make`:
+
+```make
+export ADDITIONAL_LEFS = $(sort $(wildcard $(VIMUX_ROOT)/lef/vimux_*.lef))
+export ADDITIONAL_GDS = $(sort $(wildcard $(VIMUX_ROOT)/build/gds/vimux_*.gds))
+export ADDITIONAL_TYP_LIBS = $(VIMUX_ROOT)/lib/vimux_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(VIMUX_ROOT)/lib/vimux_slow_1p08V_125C.lib
+export PRE_FLOORPLAN_TCL = $(VIMUX_ROOT)/flow/block/dont_touch.tcl
+```
+
+On ihp-sg13g2 the platform builds its Liberty lists from ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS; a Liberty given only as ADDITIONAL_LIBS reaches neither synthesis nor timing. The GDS is built, not committed, so `make` comes first. Tri-state cells reach a netlist only by instantiation: the flow's synthesis infers no tri-state, and ABC leaves out every Liberty cell with three_state. The dont_touch hook is needed only where the design must keep each vimux instance.
 
 ## Repository
 

@@ -104,8 +104,7 @@ views: $(LEF) $(LIBS)
 again:
 	@test -n "$(CELL)" || { echo "again: name the cell, as in make again CELL=vimux_mux2_4"; exit 1; }
 	rm -f build/place/$(CELL).json
-	$(MAKE) --no-print-directory build/lef/$(CELL).lef build/extracted/$(CELL).spice
-	$(TIME) $(VIMUX) characterise $(CELL) --corner typ_1p20V_25C --jobs $(JOBS)
+	$(MAKE) --no-print-directory build/lef/$(CELL).lef build/lib/typ_1p20V_25C/$(CELL).lib
 	$(VIMUX) merge typ_1p20V_25C $(CELLS)
 
 # keep the routed placements beside the schematics, so that a clean build starts from them

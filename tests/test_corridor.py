@@ -30,13 +30,7 @@ def einv_grid(kit):
 
 
 def pieces_of(grid, shapes):
-    left = set(shapes)
-    found = []
-    while left:
-        piece = lattice.piece_of(min(left), left, grid.neighbours)
-        left -= piece
-        found.append(piece)
-    return found
+    return lattice.pieces_of(shapes, grid.neighbours)
 
 
 def own_shapes(grid, net):

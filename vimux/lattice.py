@@ -520,3 +520,14 @@ def piece_of(start, members, neighbours):
                 stack.append(j)
     return piece
 
+
+def pieces_of(shapes, neighbours):
+    """the connected pieces of a set of shapes, each from its least shape, in that order"""
+    left = set(shapes)
+    found = []
+    while left:
+        piece = piece_of(min(left), left, neighbours)
+        left -= piece
+        found.append(piece)
+    return found
+

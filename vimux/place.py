@@ -219,9 +219,10 @@ def clash(left, right, left_slot, right_slot):
 
 
 def drives(left, right):
-    """whether either column's diffusion carries a gate net of the other: such neighbours leave no
-    room between their contact columns for the poly contact of that gate, so a break stands
-    between them"""
+    """whether either column's diffusion carries a gate net of the other; such neighbours get a
+    break, since the router left every 15-site placement of vimux_mux2_4 with its first buffer
+    inverter sharing a contact column with the second undecided, with no lattice position for the
+    poly contact of the second's gates"""
     def diffusion(column):
         return {net for d in column.devices for net in (d.source, d.drain)}
 

@@ -7,7 +7,7 @@ import z3
 
 from . import corridor
 from .frame import nm
-from .lattice import OPTIONAL, RouteError, build_grid, piece_of, roots
+from .lattice import OPTIONAL, RouteError, build_grid, pieces_of, roots
 from .sketch import Sketcher
 from .topology import SUPPLIES
 
@@ -320,12 +320,7 @@ class _Router:
             self.centres[net] = own | route
             first = corridor.STEPS[0]
         else:
-            left = set(own)
-            pieces = []
-            while left:
-                piece = piece_of(min(left), left, grid.neighbours)
-                left -= piece
-                pieces.append(piece)
+            pieces = pieces_of(own, grid.neighbours)
             pins = {i for i, e in enumerate(self.elements) if e.kind == "landing" and net in e.candidates} \
                 if net in self.signal else set()
             radius = corridor.join_radius(grid, net, pieces, pins)
@@ -528,12 +523,8 @@ def _apart(chosen, neighbours, roots, fixed):
     for i, net in chosen:
         members.setdefault(net, set()).add(i)
     for net, left in sorted(members.items()):
-        left = set(left)
-        pieces = []
-        while left:
-            piece = piece_of(min(left), left, neighbours)
-            left -= piece
-            pieces.append((sorted(piece), any((i, net) in fixed for i in piece)))
+        pieces = [(sorted(piece), any((i, net) in fixed for i in piece))
+                  for piece in pieces_of(left, neighbours)]
         apart = [(piece, held) for piece, held in pieces if roots.get(net) not in piece]
         if any(held for _, held in apart):
             apart += [(piece, True) for piece, _ in pieces if roots.get(net) in piece]

@@ -1,7 +1,7 @@
 import heapq
 from dataclasses import dataclass, field
 
-from .lattice import OPTIONAL, piece_of, roots, touching
+from .lattice import OPTIONAL, pieces_of, roots, touching
 from .topology import SUPPLIES
 
 ROUNDS = 10
@@ -144,12 +144,7 @@ class Sketcher:
         """a tree that joins every piece of a net's drawn shapes, and reaches a pin where pins are
         given; the shapes it adds, or None"""
         own = self.own[net]
-        pieces = []
-        left = set(own)
-        while left:
-            piece = piece_of(min(left), left, self.neighbours)
-            left -= piece
-            pieces.append(piece)
+        pieces = pieces_of(own, self.neighbours)
         tree = set(next(p for p in pieces if self.root[net] in p))
         pieces = [p for p in pieces if not p <= tree]
         while pieces:
@@ -248,20 +243,15 @@ class Sketcher:
 
     def metal_pieces(self, tree):
         """the metal1 pieces of a set of shapes, as sets of shapes"""
-        left = {i for i in tree if self.metal[i]}
-        pieces = []
-        while left:
-            piece = piece_of(min(left), left, self.metal_neighbours)
-            left -= piece
-            pieces.append(piece)
-        return pieces
+        return pieces_of({i for i in tree if self.metal[i]}, self.metal_neighbours)
 
-    def join_pins(self, routes, clear, offset):
-        """each routed signal net's metal1 joined in one piece, its pin, over metal1 alone and clear
-        of every other net; a net that this fails for is no longer clear"""
+    def join_pins(self, routes, clear, offset, nets=None):
+        """the metal1 of each routed signal net (of the given nets, or of all) joined in one piece,
+        its pin, over metal1 alone and clear of every other net's route; a net that this fails for
+        is no longer clear"""
         outside = self.elsewhere(offset)
-        for net in sorted(routes):
-            if net not in self.signal:
+        for net in sorted(routes if nets is None else nets):
+            if net not in self.signal or net not in routes:
                 continue
             tree = self.own[net] | routes[net]
             pieces = self.metal_pieces(tree)
@@ -313,5 +303,5 @@ class Sketcher:
         routes, clear, _, _ = self.negotiate(nets, offset, rounds, pinned=True, taken=taken)
         everything = {net: {i for i, n in taken.items() if n == net} for net in set(taken.values())}
         everything.update(routes)
-        self.join_pins(everything, clear, offset)
+        self.join_pins(everything, clear, offset, nets=routes)
         return {net: everything[net] for net in routes}, clear

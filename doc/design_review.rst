@@ -75,7 +75,7 @@ The findings R1 to R24 of the design review of the architecture are listed below
    * - R13
      - Every placement of vimux_mux2i_1 tried at 7, 8 and 9 sites was unroutable on the old grid: each column whose PMOS and NMOS terminals are one net was a full-height Metal1 wall, two walls 0.51 um apart held no wire, each poly lane met every gate of its strip, and no track passed above or below a wall.
      - high
-     - The router works on a lattice of optional shapes: straps of one contact up to all that fit, Metal1 rows on the tracks inside the rails, every contact row, the via rows and the contact pitch between the strips, poly lanes and three staggered contact heights, poly at every row in breaks, and wide breaks. A net may be any tree of touching shapes; connection is cut lazily and a maze-routed sketch guides z3.
+     - The router works on a lattice of optional shapes: straps of one contact up to all that fit, Metal1 rows on the tracks inside the rails, every contact row, the via rows and the contact pitch between the strips, poly lanes and three staggered contact heights, poly at every row in breaks, and wide breaks. A net may be any tree of touching shapes; connection is cut lazily, a net that stays in pieces gets depth labels over its corridor, and a maze-routed sketch guides z3.
      - vimux_einv_1 and vimux_mux2i_1 are routed on the lattice and pass signoff's drc, lvs, abutment, lef, original, pex and rebuilt; the capacity case of the 4:1 tree is held by library:router:tg_mux4_tree
    * - R14
      - An Activ margin of 0.105 um left a PMOS strip at the cell edge 0.175 um inside the pSD edge, against 0.18 um for pSD.c.
@@ -86,7 +86,7 @@ The findings R1 to R24 of the design review of the architecture are listed below
      - With the NMOS contact at 0.63 um no Metal1 fits between the straps and the VSS rail, and wires reached the top and bottom tracks only at strap columns, breaks and cell ends.
      - high
      - NMOS contact rows climb from the strip's outer edge (0.63 and 0.97 um), so a strap that keeps only the inner contact opens the track at 0.52 um. PMOS rows hang from the outer edge, so a strap without its outer contact opens the track at 3.26 um.
-     - tests/test_route.py::test_raised_contact_opens_bottom_track and test_short_pmos_strap_opens_top_track (geometry); the router cases that use each freedom are held by library:router:freedom_cases
+     - tests/test_route.py::test_raised_contact_opens_bottom_track and test_short_pmos_strap_opens_top_track (geometry); test_wall_case_routes_over_the_strap routes X over a wall above its PMOS strap; the cases for the other freedoms are held by library:router:freedom_cases
    * - R16
      - In a run A0, S/SB, M, SB/S, A1 no poly contact fits inside, M leaves only over the top tracks, and one select net is split by the lane of the other, so the output side needs two Metal1 verticals, which a one-and-a-half pitch break cannot hold.
      - high
@@ -115,13 +115,13 @@ The findings R1 to R24 of the design review of the architecture are listed below
    * - R21
      - A connection cut whose border was taken from the corridor alone reduces to false when the corridor is too narrow, and kept through a wider check it would make a false proof.
      - high
-     - A literal exists for every shape beside a corridor (its halo) and is held false under the corridor's group, so every cut is written over the border it has on the whole lattice. Widening retires the narrow group, whose literal is then held false.
-     - tests/test_corridor.py::test_corridor_widens_to_join_a_net and test_unsat_with_a_narrow_corridor_widens
+     - A literal exists for every shape beside a corridor (its halo) and is held false under the corridor's group, so every cut is written over the border it has on the whole lattice. A net that stays in pieces gets depth labels over its corridor, under a group that names the corridor's width. Widening retires both narrow groups, whose literals are then held false.
+     - tests/test_corridor.py::test_corridor_widens_to_join_a_net, test_unsat_with_a_narrow_corridor_widens and test_unsat_with_narrow_depth_labels_widens
    * - R22
      - A corridor that is too narrow shows as a loose piece, not as an unsat, so a ladder driven by cores alone never widens.
      - high
-     - A corridor widens as soon as a connection cut's border leaves it, or a second sketch of a loose net leaves it. A net that the sketch does not join starts at its join radius on the empty lattice and two more steps.
-     - tests/test_corridor.py::test_corridor_widens_to_join_a_net and test_unjoined_net_leaves_the_others_as_hints
+     - A corridor widens as soon as a connection cut's border leaves it, or a second sketch of a loose net leaves it. A net in pieces in three rounds gets depth labels, so a corridor too narrow to join it makes the check unsat with its depth group in the core, and the corridor widens. A net that the sketch does not join starts at its join radius on the empty lattice and two more steps.
+     - tests/test_corridor.py::test_corridor_widens_to_join_a_net, test_depth_labels_forbid_a_piece_apart, test_labels_after_their_rounds_in_pieces and test_unjoined_net_leaves_the_others_as_hints
    * - R23
      - The budgets counted z3's first check only; the grid and the sketch came before it, and the rule fault rerouted every cell in signoff's copy.
      - medium

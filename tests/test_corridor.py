@@ -157,7 +157,7 @@ def test_corridor_widens_to_join_a_net(einv_grid, monkeypatch):
     assert narrow in router.model.retired
     assert router.model.active["ENB"] != narrow
     # no constraint of the narrow group is left in force: its group is held false
-    assert router.model.solver.check(z3.Bool(f"track:{narrow}")) == z3.unsat
+    assert router.model.solver.check(z3.Bool(f"track:{narrow}", router.model.context)) == z3.unsat
     # the connection cuts made on the way name shapes past the two-step corridor, so they hold
     # on the whole lattice as they stand
     ring_shapes = {int(name.split("_")[1]) for group, term in cuts if group == "connect:ENB"
@@ -166,6 +166,40 @@ def test_corridor_widens_to_join_a_net(einv_grid, monkeypatch):
     assert ring_shapes & halo
     used = {i for i, net in routing.nets.items() if net == "ENB"}
     assert len(pieces_of(einv_grid, used)) == 1
+
+
+def test_depth_labels_forbid_a_piece_apart(einv_grid):
+    """two touching shapes of a net, apart from everything else it may draw: the rule that each
+    drawn shape meets another of its net allows them, the depth labels do not"""
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    model = router.model
+    net = "A"
+    model.label(net)
+    model.text.flush()
+    steps = corridor.distances(einv_grid, net, {router.root[net]})
+    free = {i for i in model.inside[net] if model.on.get((i, net), "true") != "true" and steps.get(i, 0) > 3}
+    groups = [g for name, g in sorted(model.text.groups.items()) if name not in model.retired]
+    labels = model.text.groups[model.depth[net][0]]
+    others = [g for g in groups if g is not labels]
+    solver = model.solver
+    tried = 0
+    for i in sorted(free):
+        for j in sorted(einv_grid.neighbours[i] & free):
+            around = {k for m in (i, j) for k in einv_grid.neighbours[m]} - {i, j}
+            if any(model.on.get((k, net)) == "true" for k in around):
+                continue
+            solver.push()
+            solver.add(z3.Bool(model.on[i, net].strip("|"), model.context), z3.Bool(model.on[j, net].strip("|"), model.context))
+            solver.add(*[z3.Not(z3.Bool(model.on[k, net].strip("|"), model.context)) for k in sorted(around)
+                         if (k, net) in model.on])
+            allowed = solver.check(*others) == z3.sat
+            if allowed:
+                assert solver.check(*groups) == z3.unsat, (einv_grid.elements[i].name, einv_grid.elements[j].name)
+            solver.pop()
+            tried += allowed
+            if tried == 3:
+                return
+    pytest.fail(f"only {tried} islands of {net} are allowed without the depth labels")
 
 
 def test_assertion_limit_just_past(einv_grid, monkeypatch):
@@ -177,7 +211,7 @@ def test_assertion_limit_just_past(einv_grid, monkeypatch):
     with pytest.raises(route.RouteError) as caught:
         route._Router(einv_grid, route.RESOURCE_LIMIT, final - 1).run(route.CUT_ROUNDS)
     assert caught.value.status == "unknown"
-    assert any(name.startswith("corridor:ENB:") for name in caught.value.core), caught.value.core
+    assert any(name.startswith(("corridor:ENB:", "depth:ENB:")) for name in caught.value.core), caught.value.core
     assert f"limit of {final - 1} assertions" in str(caught.value)
 
 
@@ -195,6 +229,104 @@ def test_unsat_with_a_narrow_corridor_widens(einv_grid, monkeypatch):
     with pytest.raises(route.RouteError) as caught:
         router.refuted()
     assert caught.value.status == "unsat"
+
+
+def test_unsat_with_narrow_depth_labels_widens(einv_grid, monkeypatch):
+    """depth labels range over their corridor alone, so a core that names them at a narrow width
+    widens the corridor and is never a proof"""
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    router.hints.clear()
+    router.model.label("A")
+    labels = router.model.depth["A"][0]
+    monkeypatch.setattr(router.model.solver, "unsat_core", lambda: [z3.Bool(f"track:{labels}"), z3.Bool("track:short")])
+    router.refuted()
+    assert router.model.active["A"] == "corridor:A:4"
+    assert router.model.depth["A"][0].startswith("depth:A:4:")
+
+
+def whole_labels(router, net, bound):
+    """the net's labels at the given bound, named as those of a whole corridor: the decisions read
+    the width from the group's name, and the labels range over the net's two-step corridor, which
+    keeps these cases small"""
+    router.model.steps[net] = None
+    router.model.label(net, bound)
+    return router.model.depth[net]
+
+
+def test_depth_bound_just_under_the_shape_count_deepens(einv_grid, monkeypatch):
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    router.hints.clear()
+    size = whole_labels(router, "A", 1)[2]
+    name, bound, _ = whole_labels(router, "A", size - 1)
+    assert bound == size - 1
+    monkeypatch.setattr(router.model.solver, "unsat_core", lambda: [z3.Bool(f"track:{name}"), z3.Bool("track:short")])
+    router.refuted()
+    assert router.stats["deepenings"] == 1
+    # twice the bound, held to the shape count
+    assert router.model.depth["A"][1] == size
+    assert name in router.model.retired
+
+
+def test_depth_bound_past_its_deepenings_is_undecided(einv_grid, monkeypatch):
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    router.hints.clear()
+    size = whole_labels(router, "A", 1)[2]
+    whole_labels(router, "A", 4)
+    core = lambda: [z3.Bool(f"track:{router.model.depth['A'][0]}"), z3.Bool("track:short")]
+    monkeypatch.setattr(router.model.solver, "unsat_core", core)
+    for count in range(route.DEEPENINGS):
+        router.refuted()
+        assert router.stats["deepenings"] == count + 1
+    assert router.model.depth["A"][1] == min(size, 4 * 2 ** route.DEEPENINGS) < size
+    with pytest.raises(route.RouteError) as caught:
+        router.refuted()
+    assert caught.value.status == "unknown"
+    assert router.model.depth["A"][0] in caught.value.core
+    assert "depth labels of A reached their bound" in str(caught.value)
+
+
+def test_depth_bound_at_the_shape_count_is_a_proof(einv_grid, monkeypatch):
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    router.hints.clear()
+    size = whole_labels(router, "A", 1)[2]
+    name, bound, _ = whole_labels(router, "A", size)
+    assert bound == size
+    monkeypatch.setattr(router.model.solver, "unsat_core", lambda: [z3.Bool(f"track:{name}"), z3.Bool("track:short")])
+    with pytest.raises(route.RouteError) as caught:
+        router.refuted()
+    assert caught.value.status == "unsat"
+    assert router.stats["deepenings"] == 0
+
+
+def test_depth_bound_is_never_past_the_shape_count(einv_grid):
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    size = whole_labels(router, "A", 1)[2]
+    assert whole_labels(router, "A", size + 1)[1] == size
+
+
+def test_labels_after_their_rounds_in_pieces(einv_grid):
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    for _ in range(route.LABEL_ROUNDS - 1):
+        router.in_pieces({"A", "Z"})
+    router.in_pieces({"Z"})
+    # one round short for A, the count reached for Z
+    assert "A" not in router.model.depth
+    assert router.model.depth["Z"][0].startswith("depth:Z:2:")
+    assert router.stats["labelled"] == ["Z"]
+    router.in_pieces({"A", "Z"})
+    assert router.stats["labelled"] == ["Z", "A"]
+
+
+def test_labels_follow_a_widened_corridor(einv_grid):
+    router = route._Router(einv_grid, route.RESOURCE_LIMIT, route.ASSERTION_LIMIT)
+    router.model.label("A")
+    narrow = router.model.depth["A"][0]
+    router.widen(["A"])
+    assert router.model.depth["A"][0].startswith("depth:A:4:")
+    assert narrow in router.model.retired
+    # a net without labels gets none from widening
+    router.widen(["Z"])
+    assert "Z" not in router.model.depth
 
 
 def test_unjoined_net_leaves_the_others_as_hints(einv_grid, monkeypatch):

@@ -28,7 +28,7 @@ INVERTER = CASES / "inverter.toml"
 LOOSENED = ROOT / "tests" / "faults" / "cnt_c_loosened.patch"
 LIBRARY = ["vimux_einv_1", "vimux_mux2i_1"]
 CORE_WORDS = ("short", "exclusive", "offset", "sketch")
-CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area", "corridor")
+CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area", "corridor", "depth")
 
 
 @pytest.fixture(scope="module")
@@ -358,7 +358,7 @@ def test_crowded_fails_with_named_core(crowded_error, kit):
 
 
 @pytest.mark.xfail(strict=True, reason="library:router:proofs: the crowded case is left undecided, not "
-                                       "proved unroutable, within the rounds of cuts")
+                                       "proved unroutable, when its depth labels reach their bound")
 def test_crowded_proved_unroutable(crowded_error):
     assert crowded_error[1].status == "unsat"
 
@@ -676,15 +676,25 @@ def test_loosened_rule_moves_layout(builds, kit):
 # cases that need one freedom of the lattice
 
 
-FREEDOMS = ("library:router:freedom_cases: the sketch leaves a net in clashes, and 30 rounds of cuts end "
-            "without a joined routing")
+FREEDOMS = ("library:router:freedom_cases: the case routes without the track it was written for, "
+            "so it does not show that track in use")
 
 
-@pytest.mark.xfail(strict=True, raises=route.RouteError, reason=FREEDOMS)
-@pytest.mark.parametrize("stem", ["top_track", "bottom_track"])
-def test_freedom_case_routes(stem, kit):
-    topology = load(CASES / f"{stem}.toml")
-    routing = route.route(grid_for(topology, first_placement(topology, kit), kit))
+@pytest.fixture(scope="module", params=["top_track", "bottom_track"])
+def freedom_routing(request, kit):
+    topology = load(CASES / f"{request.param}.toml")
+    return request.param, route.route(grid_for(topology, first_placement(topology, kit), kit))
+
+
+def test_freedom_case_routes(freedom_routing):
+    stem, routing = freedom_routing
+    assert {net for _, net in routing.used()} >= {"X", "W"}
+    assert routing.stats["solves"] >= 1
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=FREEDOMS)
+def test_freedom_case_uses_its_track(freedom_routing):
+    stem, routing = freedom_routing
     rows = route.track_use(routing)
     track = routing.grid.frame.rows[-1] if stem == "top_track" else routing.grid.frame.rows[0]
     assert "X" in rows.get(track, [])
@@ -787,11 +797,6 @@ def test_loose_pin_pieces():
     assert route._loose_pin_pieces(elements, {0: "M", 2: "M"}, ["A"]) == []
 
 
-WALL = ("library:router:freedom_cases: beside the wall no poly contact reaches the inputs, so the "
-        "sketch leaves them without a pin")
-
-
-@pytest.mark.xfail(strict=True, raises=route.RouteError, reason=WALL)
 def test_wall_case_routes_over_the_strap(kit):
     topology = load(CASES / "wall_top.toml")
     columns = place.pair_columns(topology)

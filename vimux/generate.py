@@ -39,6 +39,8 @@ class Result:
                  f"{stats.get('assertions', 0)} assertions, {stats.get('widenings', 0)} widenings",
                  "corridors in touch steps: " + ", ".join(f"{net} {steps}" for net, steps in
                                                           sorted(stats.get("corridors", {}).items())),
+                 "depth labels: " + (", ".join(stats.get("labelled", [])) or "none")
+                 + f", {stats.get('deepenings', 0)} deepenings",
                  "metal1 tracks with horizontal runs:"]
         for row, nets in track_use(self.routing).items():
             lines.append(f"  y {row / 1000:.3f} um: {', '.join(nets)}")

@@ -1,5 +1,6 @@
 import re
 import time
+from collections import deque
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -21,6 +22,15 @@ PIN_LANDINGS = 1
 CUT_ROUNDS = 200
 # rounds for a placement whose sketch leaves a net in clashes, which is seldom routed
 PROOF_ROUNDS = 30
+# rounds in which a net's model is in pieces before the net gets depth labels
+LABEL_ROUNDS = 3
+# the first bound of a net's depth labels: this many times the touch steps from its root to the
+# farthest shape of its corridor, and this many more
+DEPTH_FACTOR = 2
+DEPTH_SLACK = 2
+# times a net's depth bound on the whole lattice is doubled before a core that names it leaves the
+# placement undecided
+DEEPENINGS = 1
 
 
 @dataclass
@@ -84,12 +94,20 @@ class _Text:
 
     def group(self, name):
         if name not in self.groups:
-            self.groups[name] = z3.Bool(f"track:{name}")
+            self.groups[name] = z3.Bool(f"track:{name}", self.solver.ctx)
             self.names.add(f"track:{name}")
         return f"|track:{name}|"
 
     def track(self, group, term):
         self.add(_implies(self.group(group), term))
+
+    def clauses(self, group, clauses, names):
+        """clauses, each a list of literal terms, tracked under a group; the names of fresh variables
+        come with them, which keeps large encodings quick to write"""
+        held = f"(not {self.group(group)})"
+        self.names.update(names)
+        self.lines.extend(f"(assert (or {held} {' '.join(clause)}))" for clause in clauses)
+        self.count += len(clauses)
 
     def flush(self):
         if not self.lines:
@@ -106,16 +124,23 @@ class _Text:
 class _Model:
     """the z3 model of a grid, with each net's literals kept to its corridor; a literal just
     outside a corridor (its halo) exists but is held false under the corridor's group, so every
-    other constraint, the cuts among them, has the form it would have on the whole lattice"""
+    other constraint, the cuts among them, has the form it would have on the whole lattice; a net
+    that stays in pieces gets depth labels over its corridor"""
 
-    def __init__(self, grid, resource_limit):
+    def __init__(self, grid, resource_limit, roots):
         self.grid = grid
         self.elements = grid.elements
+        self.roots = roots
+        # net: (group, bound, shapes the labels range over)
+        self.depth = {}
+        self.labellings = 0
         z3.set_param("smt.random_seed", SEED)
         z3.set_param("sat.random_seed", SEED)
         # shapes start out absent, so that a model holds little beyond what its cuts ask for
         z3.set_param("sat.phase", "always_false")
-        self.solver = z3.SolverFor("QF_FD")
+        # a context of its own, so that a routing does not hang on the routings before it in the process
+        self.context = z3.Context()
+        self.solver = z3.SolverFor("QF_FD", ctx=self.context)
         self.solver.set("rlimit", resource_limit)
         self.text = _Text(self.solver)
         self.on = {}
@@ -245,6 +270,65 @@ class _Model:
             text.track(name, f"((_ at-least {PIN_LANDINGS}) {' '.join(reached)})" if reached else "false")
         if name in text.groups:
             self.active[net] = name
+        # depth labels range over the corridor, so they follow it when it widens
+        if net in self.depth:
+            self.label(net)
+    def label(self, net, bound=None):
+        """depth labels over the net's corridor, under a group of their own that names the bound:
+        a shape drawn for the net is at a depth of the bound or less, and a shape at depth k is
+        drawn and is the root or touches a shape at depth k - 1; so every drawn shape is joined to
+        the root, over any tree. Unless given, the bound is DEPTH_FACTOR times the touch steps from
+        the root to the farthest shape of the corridor, and DEPTH_SLACK more. A shape the corridor
+        does not join to the root is held off."""
+        root = self.roots.get(net)
+        if root is None or (root, net) not in self.on:
+            return
+        text = self.text
+        on = self.on
+        neighbours = self.grid.neighbours
+        members = {i for i in self.inside[net] if (i, net) in self.on} | {root}
+        steps = {root: 0}
+        queue = deque([root])
+        while queue:
+            i = queue.popleft()
+            for j in neighbours[i]:
+                if j in members and j not in steps:
+                    steps[j] = steps[i] + 1
+                    queue.append(j)
+        if bound is None:
+            bound = DEPTH_FACTOR * max(steps.values()) + DEPTH_SLACK
+        # no chain of distinct shapes is longer than the shapes it may use
+        bound = min(bound, len(steps))
+        old = self.depth.pop(net, None)
+        if old is not None:
+            self.retired.add(old[0])
+            text.add(_not(text.group(old[0])))
+        self.labellings += 1
+        width = "whole" if self.steps[net] is None else self.steps[net]
+        name = f"depth:{net}:{width}:{bound}"
+        self.depth[net] = (name, bound, len(steps))
+        for i in sorted(members - set(steps)):
+            text.track(name, _not(on[i, net]))
+        label = {i: f"depth_{self.labellings}_{i}_" for i in steps}
+        names = []
+        clauses = []
+        for i in sorted(steps):
+            if i == root:
+                continue
+            drawn = on[i, net]
+            around = sorted((steps[j], j) for j in neighbours[i] | {i} if j in steps)
+            for k in range(steps[i], bound + 1):
+                here = f"{label[i]}{k}"
+                names.append(here)
+                here = f"(not |{here}|)"
+                if drawn != "true":
+                    clauses.append([here, drawn])
+                # a shape at depth k touches the root or a shape at depth k - 1
+                if not any(j == root for s, j in around):
+                    clauses.append([here] + [f"|{label[j]}{k - 1}|" for s, j in around if s <= k - 1])
+            clauses.append([_not(drawn), f"|{label[i]}{bound}|"] if drawn != "true" else [f"|{label[i]}{bound}|"])
+        text.clauses(name, clauses, names)
+
 
     def contacts(self):
         # diffusion contacts are optional, but each terminal keeps one, and the last stage's outputs all
@@ -267,7 +351,8 @@ def _valid_width_cut(elements, on, neighbours, net, layer, group, spot):
 
 class _Router:
     """a placement's routing: the sketch, each net's corridor around it, and rounds of z3 checks
-    whose models are cut where a net is in pieces, under the area rule or in a neck"""
+    whose models are cut where a net is in pieces, under the area rule or in a neck; a net in
+    pieces in LABEL_ROUNDS rounds gets depth labels"""
 
     def __init__(self, grid, resource_limit, assertion_limit):
         self.grid = grid
@@ -276,12 +361,16 @@ class _Router:
         self.signal = [p for p in grid.ports if p not in SUPPLIES]
         self.started = time.perf_counter()
         self.stats = {"elements": len(grid.elements), "touch": len(grid.touch), "close": len(grid.close),
-                      "solves": 0, "cuts": 0, "widenings": 0, "z3_seconds": 0.0}
+                      "solves": 0, "cuts": 0, "widenings": 0, "deepenings": 0, "labelled": [],
+                      "z3_seconds": 0.0}
         self.root = roots(grid)
         self.least = int(round(grid.frame.rules["M1_d"] * 1e6))
         self.widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
         self.seen = set()
         self.core = []
+        self.deepened = {}
+        # rounds in which each net's model was in pieces
+        self.loose = {}
         self.hints = {}
         self.leads = []
 
@@ -297,7 +386,7 @@ class _Router:
         self.level = {net: 0 for net in grid.nets}
 
         encoding = time.perf_counter()
-        self.model = _Model(grid, resource_limit)
+        self.model = _Model(grid, resource_limit, self.root)
         self.text = self.model.text
         self.on = self.model.on
         for net in grid.nets:
@@ -331,7 +420,7 @@ class _Router:
     def hint(self, net, shapes):
         name = f"hint_{self.stats['solves']}_{net}"
         self.text.add(_implies(self.text.var(name), _and([self.on[i, net] for i in sorted(shapes)])))
-        self.hints[net] = z3.Bool(name)
+        self.hints[net] = z3.Bool(name, self.model.context)
 
     def widen(self, nets, core=None):
         """the next width of each net's corridor; the groups of the narrow ones stand as the core of
@@ -361,7 +450,8 @@ class _Router:
         for net, shapes in self.leads:
             for i in sorted(shapes):
                 if self.on[i, net] != "true":
-                    self.model.solver.set_initial_value(z3.Bool(self.on[i, net].strip("|")), True)
+                    self.model.solver.set_initial_value(z3.Bool(self.on[i, net].strip("|"), self.model.context),
+                                                        z3.BoolVal(True, self.model.context))
         self.leads = []
         assumptions = [g for name, g in sorted(text.groups.items()) if name not in self.model.retired]
         checking = time.perf_counter()
@@ -371,8 +461,10 @@ class _Router:
         return status
 
     def refuted(self):
-        """after an unsat check: drop the hints in its core, or widen the corridors it names; an
-        unsat core that names no narrow corridor proves the placement unroutable"""
+        """after an unsat check: drop the hints in its core, or widen the corridors it names (by
+        their own group or their depth labels), or deepen the depth labels of a whole corridor; an
+        unsat core that names no narrow corridor and no depth bound under the shape count of its
+        corridor proves the placement unroutable"""
         core = sorted(str(c) for c in self.model.solver.unsat_core())
         dropped = [net for net, h in self.hints.items() if str(h) in core]
         if dropped:
@@ -380,13 +472,43 @@ class _Router:
                 del self.hints[net]
             return
         core = [c.removeprefix("track:") for c in core]
-        narrow = {c.split(":")[1] for c in core if c.startswith("corridor:") and c.split(":")[2] != "whole"}
-        if not narrow:
+        # depth labels range over the corridor alone, so their group is as narrow as it
+        narrow = {c.split(":")[1] for c in core
+                  if c.startswith(("corridor:", "depth:")) and c.split(":")[2] != "whole"}
+        shallow = set()
+        for c in core:
+            if c.startswith("depth:"):
+                net = c.split(":")[1]
+                name, bound, size = self.model.depth[net]
+                if c == name and bound < size and net not in narrow:
+                    shallow.add(net)
+        if not narrow and not shallow:
             self.stats["seconds"] = time.perf_counter() - self.started
             self.stats["assertions"] = self.text.count
             raise RouteError(f"{self.grid.topology.name}: placement {self.grid.placement_text} cannot be routed",
                              core, "unsat")
-        self.widen(narrow, core)
+        deeper = sorted(net for net in shallow if self.deepened.get(net, 0) < DEEPENINGS)
+        if not narrow and not deeper:
+            self.core = core
+            self.undecided(f"the depth labels of {', '.join(sorted(shallow))} reached their bound "
+                           f"after {DEEPENINGS} deepening(s) on the whole lattice")
+        for net in deeper:
+            self.deepened[net] = self.deepened.get(net, 0) + 1
+            self.model.label(net, 2 * self.model.depth[net][1])
+            self.stats["deepenings"] += 1
+        if narrow:
+            self.widen(narrow, core)
+        else:
+            self.core = core
+
+    def in_pieces(self, nets):
+        """count a round in which these nets' models were in pieces; a net in pieces in LABEL_ROUNDS
+        rounds gets depth labels, which join it whole"""
+        for net in sorted(nets):
+            self.loose[net] = self.loose.get(net, 0) + 1
+            if self.loose[net] >= LABEL_ROUNDS and net not in self.model.depth:
+                self.model.label(net)
+                self.stats["labelled"].append(net)
 
     def cut(self, name, term):
         self.stats["cuts"] += 1
@@ -428,6 +550,7 @@ class _Router:
                 self.cut(f"{name}:{net}", _implies(_and([on[i, net] for i in piece]), _or([on[j, net] for j in grow])))
         if leaving:
             self.widen(leaving)
+        self.in_pieces({net for net, piece, held in apart})
 
         # nets left in pieces are sketched again around the others, as hints for the next round
         loose = sorted({net for net, piece, held in apart if held and net not in self.hints})

@@ -111,10 +111,12 @@ again:
 placements: $(PLACED)
 	for cell in $(CELLS); do $(VIMUX) keep $$cell; done
 
-# the router's capacity case, a transmission-gate 4:1 tree, and the 9-site placement of vimux_mux2i_1
-# beside its select inverter; not part of check, see signoff/pending
+# the router's capacity cases, a transmission-gate 4:1 tree and the two select runs of vimux_mux4_2,
+# and the 9-site placement of vimux_mux2i_1 beside its select inverter; not part of check, see
+# signoff/pending
 capacity:
 	$(TIME) $(VIMUX) try vimux_mux2i_1 "MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |1| MP_S+MN_S"
+	$(TIME) $(VIMUX) try tests/cases/tg_select_runs.toml "MP_S0~+MN_S0~ |2| MP_A0+MN_A0 MP_A1~+MN_A1~ |2| MP_A3+MN_A3 MP_A2~+MN_A2~ |2|"
 	$(TIME) $(VIMUX) place tests/cases/tg_mux4_tree.toml --tries 1 --unproved
 
 # the routed block: OpenROAD-flow-scripts from flow/block/config.mk, in a work folder of its own,

@@ -14,7 +14,8 @@ from vimux.topology import Topology, TopologyError, load
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-CAPACITY = CASES / "tg_mux4_tree.toml"
+# the router's capacity cases, run by make capacity
+CAPACITY = (CASES / "tg_mux4_tree.toml", CASES / "tg_select_runs.toml")
 
 # the buffered mux cells (18 and 22 devices) are too large to enumerate, and CP-SAT proves no
 # placement of them within its deterministic limit, as with the capacity case
@@ -22,8 +23,8 @@ SMALL_CELLS = sorted(name for name in cells.CELLS if len(cells.cell(name).device
 
 
 def case_params():
-    # the capacity case of the router is too large to enumerate, and runs in make capacity
-    paths = sorted(p for p in CASES.glob("*.toml") if p != CAPACITY)
+    # the capacity cases of the router are too large to enumerate
+    paths = sorted(p for p in CASES.glob("*.toml") if p not in CAPACITY)
     assert paths, f"no topologies in {CASES}"
     return [pytest.param(path, id=path.stem) for path in paths]
 

@@ -273,6 +273,7 @@ class _Model:
         # depth labels range over the corridor, so they follow it when it widens
         if net in self.depth:
             self.label(net)
+
     def label(self, net, bound=None):
         """depth labels over the net's corridor, under a group of their own that names the bound:
         a shape drawn for the net is at a depth of the bound or less, and a shape at depth k is
@@ -317,6 +318,7 @@ class _Model:
                 continue
             drawn = on[i, net]
             around = sorted((steps[j], j) for j in neighbours[i] | {i} if j in steps)
+            beside_root = root in neighbours[i]
             for k in range(steps[i], bound + 1):
                 here = f"{label[i]}{k}"
                 names.append(here)
@@ -324,11 +326,10 @@ class _Model:
                 if drawn != "true":
                     clauses.append([here, drawn])
                 # a shape at depth k touches the root or a shape at depth k - 1
-                if not any(j == root for s, j in around):
+                if not beside_root:
                     clauses.append([here] + [f"|{label[j]}{k - 1}|" for s, j in around if s <= k - 1])
             clauses.append([_not(drawn), f"|{label[i]}{bound}|"] if drawn != "true" else [f"|{label[i]}{bound}|"])
         text.clauses(name, clauses, names)
-
 
     def contacts(self):
         # diffusion contacts are optional, but each terminal keeps one, and the last stage's outputs all

@@ -83,7 +83,7 @@ The routing starts from a sketch, a negotiated-congestion maze routing of the wh
 
 z3 sees each net only within its corridor (vimux/corridor.py): the shapes within 2 touch steps of its sketch, or, for a net that the sketch did not join, within its join radius on the empty lattice and two more steps. The join radius is the least number of steps around each piece of the net's own shapes at which the pieces meet and one of them reaches a pin. A net has literals on its corridor and on the shapes beside it (its halo). The halo literals are held false under the corridor's group (corridor:NET:STEPS), so every other constraint, and every cut below, is written as it would be on the whole lattice. A corridor is widened to 4 and 8 steps and then to the whole lattice when an unsat core names its group or its depth labels (below), when the border of a connection cut leaves it, or when a second sketch of a loose net leaves it. Widening retires the narrow groups, whose literals are then held false. Past 4,000,000 assertions no corridor is widened, and the placement is left undecided with the groups that last asked for widening. A placement is proved unroutable only by an unsat core that names no narrow corridor and no depth bound under the shape count of its corridor.
 
-Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). The router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d, necks under M1.a or Gat.a (a shape of the net over the neck must be drawn), and a signal port whose Metal1 is in more than one piece (a pin is one piece, and the drawing refuses more) are cut the same way. Such a cut grows a loose piece by a shape or two a round. So a net whose model is in pieces in 3 rounds (`LABEL_ROUNDS`) gets depth labels over its corridor, one Boolean for each shape and depth (`_Model.label` in vimux/route.py): a drawn shape has a depth at or under a bound, and a shape at depth k is drawn and is the root or touches a shape at depth k - 1, so every drawn shape of the net is joined to its root. The bound starts at twice the touch steps from the root to the farthest shape of the corridor, and two more, and is never more than the shapes the labels range over. The labels are tracked under a group of their own (depth:NET:STEPS:BOUND) and follow the corridor when it widens. A core that names them at a narrow width widens the corridor. A core that names them on the whole lattice doubles the bound once (`DEEPENINGS`); a second such core leaves the placement undecided. Only labels whose bound is the shape count of their corridor are exact. Labels on every net from the first check were tried as well (2026-12-21). They routed tests/cases/top_track.toml, but the buffer fault's 18-site vimux_mux2_4 had not ended its first check after 14 minutes, where labels on the loose nets alone route it in 13 solves (S labelled). Integer and bit-vector depths, tried on one placement of vimux_einv_1 before corridors, ran 120 to 220 s and each time ended on the resource limit. With labels after 3 rounds, tests/cases/top_track.toml, which 30 rounds of cuts alone left undecided, routes in 6 solves and 11.7 s with A, B and W labelled (`vimux place tests/cases/top_track.toml --tries 1`, 2026-12-21); the library cells route as before, with no net labelled. Every shape of the sketch is the initial value of its literal, and the sketch of each net that ends clear of the others is a hint that z3 is asked to keep; a hint in an unsat core is dropped. A net left in pieces is sketched again around the shapes that the model gives the other nets, and that sketch becomes its initial values and, where it is clear, its hint. A placement whose sketch is clear for every net gets 200 rounds, and one whose sketch leaves a net in clashes 30, after which it is rejected as undecided. Earlier versions asked for fewer shapes after the first model, and no such step ever ended in a joined model, so the first joined model is drawn. Each model has a z3 context of its own, so a routing does not depend on the routings made before it in the same process. The solver runs under a resource limit (`rlimit`), a count of assertions and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). The router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d, necks under M1.a or Gat.a (a shape of the net over the neck must be drawn), and a signal port whose Metal1 is in more than one piece (a pin is one piece, and the drawing refuses more) are cut the same way. Such a cut grows a loose piece by a shape or two a round. So a net whose model is in pieces in 3 rounds (`LABEL_ROUNDS`) gets depth labels over its corridor, one Boolean for each shape and depth (`_Model.label` in vimux/route.py): a drawn shape has a depth at or under a bound, and a shape at depth k is drawn and is the root or touches a shape at depth k - 1, so every drawn shape of the net is joined to its root. The bound starts at twice the touch steps from the root to the farthest shape of the corridor, and two more, and is never more than the shapes the labels range over. The labels are tracked under a group of their own (depth:NET:STEPS:BOUND) and follow the corridor when it widens. A core that names them at a narrow width widens the corridor. A core that names them on the whole lattice doubles the bound once (`DEEPENINGS`); a second such core leaves the placement undecided. Only labels whose bound is the shape count of their corridor are exact. Labels on every net from the first check were tried as well (2026-12-21). They routed tests/cases/top_track.toml, but the buffer fault's 18-site vimux_mux2_4 had not routed after 14 minutes, where labels on the loose nets alone route it in 13 solves (S labelled). Integer and bit-vector depths, tried on one placement of vimux_einv_1 before corridors, ran 120 to 220 s and each time ended on the resource limit. With labels after 3 rounds, tests/cases/top_track.toml, which 30 rounds of cuts alone left undecided, routes in 6 solves and 11.7 s with A, B and W labelled (`vimux place tests/cases/top_track.toml --tries 1`, 2026-12-21); the library cells route as before, with no net labelled. Every shape of the sketch is the initial value of its literal, and the sketch of each net that ends clear of the others is a hint that z3 is asked to keep; a hint in an unsat core is dropped. A net left in pieces is sketched again around the shapes that the model gives the other nets, and that sketch becomes its initial values and, where it is clear, its hint. A placement whose sketch is clear for every net gets 200 rounds, and one whose sketch leaves a net in clashes 30, after which it is rejected as undecided. Earlier versions asked for fewer shapes after the first model, and no such step ever ended in a joined model, so the first joined model is drawn. Each model has a z3 context of its own, so a routing does not depend on the routings made before it in the same process. The solver runs under a resource limit (`rlimit`), a count of assertions and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
 
 `python -m vimux try CELL "PLACEMENT"` routes one placement written as the place reports write it and prints the routing report, with the lattice size, net literals, assertions, each net's final corridor and the grid, sketch and z3 times.
 

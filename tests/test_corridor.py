@@ -211,7 +211,7 @@ def test_assertion_limit_just_past(einv_grid, monkeypatch):
     with pytest.raises(route.RouteError) as caught:
         route._Router(einv_grid, route.RESOURCE_LIMIT, final - 1).run(route.CUT_ROUNDS)
     assert caught.value.status == "unknown"
-    assert any(name.startswith(("corridor:ENB:", "depth:ENB:")) for name in caught.value.core), caught.value.core
+    assert any(name.startswith("corridor:ENB:") for name in caught.value.core), caught.value.core
     assert f"limit of {final - 1} assertions" in str(caught.value)
 
 

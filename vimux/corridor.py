@@ -22,14 +22,15 @@ def ball(grid, net, centre, steps):
     return found
 
 
-def distances(grid, net, sources):
-    """touch steps from a set of shapes to every shape that may carry the net"""
+def distances(grid, net, sources, within=None):
+    """touch steps from a set of shapes to every shape that may carry the net, over the given
+    shapes alone where they are given"""
     seen = {i: 0 for i in sources}
     queue = deque(sources)
     while queue:
         i = queue.popleft()
         for j in grid.neighbours[i]:
-            if j not in seen and net in grid.elements[j].candidates:
+            if j not in seen and net in grid.elements[j].candidates and (within is None or j in within):
                 seen[j] = seen[i] + 1
                 queue.append(j)
     return seen

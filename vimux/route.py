@@ -1,6 +1,5 @@
 import re
 import time
-from collections import deque
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -287,15 +286,8 @@ class _Model:
         text = self.text
         on = self.on
         neighbours = self.grid.neighbours
-        members = {i for i in self.inside[net] if (i, net) in self.on} | {root}
-        steps = {root: 0}
-        queue = deque([root])
-        while queue:
-            i = queue.popleft()
-            for j in neighbours[i]:
-                if j in members and j not in steps:
-                    steps[j] = steps[i] + 1
-                    queue.append(j)
+        members = {i for i in self.inside[net] if (i, net) in on} | {root}
+        steps = corridor.distances(self.grid, net, [root], members)
         if bound is None:
             bound = DEPTH_FACTOR * max(steps.values()) + DEPTH_SLACK
         # no chain of distinct shapes is longer than the shapes it may use
@@ -328,7 +320,7 @@ class _Model:
                 # a shape at depth k touches the root or a shape at depth k - 1
                 if not beside_root:
                     clauses.append([here] + [f"|{label[j]}{k - 1}|" for s, j in around if s <= k - 1])
-            clauses.append([_not(drawn), f"|{label[i]}{bound}|"] if drawn != "true" else [f"|{label[i]}{bound}|"])
+            clauses.append([_not(drawn), f"|{label[i]}{bound}|"])
         text.clauses(name, clauses, names)
 
     def contacts(self):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from vimux import cells, characterise, clash, liberty, schematic, verilog
+from vimux import cells, characterise, clash, liberty, place, schematic, verilog
 
 CASES = Path(__file__).parent / "cases"
 TOPOLOGIES = list(cells.CELLS)
@@ -117,6 +117,41 @@ def test_stack_of_fingers_is_the_last_stage(tmp_path):
     ports, devices = schematic.read(path, "vimux_einv_1")
     assert len(schematic.last_stage(ports, devices, "Z")) == 8
     assert schematic.sizing_faults(path, "vimux_einv_1", ["Z"], 1, schematic.unit_widths(1)) == []
+
+
+# transmission gates: unit width in the 2:1 cells, the widest that leave the outer lanes in the 4:1 cells
+PASS_WIDTHS = {"vimux_mux2i_1": (cells.PMOS_UNIT, cells.NMOS_UNIT), "vimux_mux2_4": (cells.PMOS_UNIT, cells.NMOS_UNIT),
+               "vimux_mux4_2": (cells.PMOS_PASS, cells.NMOS_PASS)}
+
+
+@pytest.mark.parametrize("cell", sorted(PASS_WIDTHS))
+def test_pass_devices_have_their_widths(cell):
+    _, devices = schematic.read(f"cells/{cell}.cdl", cell)
+    found = schematic.pass_devices(devices)
+    expected = {d.name for pair in place.transmission_gates(cells.cell(cell)) for d in pair}
+    assert {d.name for d in found} == expected
+    assert schematic.pass_faults(f"cells/{cell}.cdl", cell, dict(zip("pn", PASS_WIDTHS[cell]))) == []
+    # the topology draws the widths that the schematic has
+    drawn = {d.name: d.width for d in cells.cell(cell).devices}
+    assert all(drawn[d.name] == pytest.approx(d.width) for d in found)
+
+
+def test_pass_device_at_unit_width_in_the_tree_fails(tmp_path):
+    path = tmp_path / "mux4.cdl"
+    path.write_text(Path("cells/vimux_mux4_2.cdl").read_text().replace(
+        "MN_B1 M S1 N23 VSS sg13_lv_nmos m=1 w=510.00n", "MN_B1 M S1 N23 VSS sg13_lv_nmos m=1 w=740.00n"))
+    faults = schematic.pass_faults(path, "vimux_mux4_2", dict(zip("pn", PASS_WIDTHS["vimux_mux4_2"])))
+    assert faults == ["vimux_mux4_2: MN_B1 is 0.74 um wide, its pass nmos should be 0.51 um"]
+
+
+def test_pass_widths_of_a_missing_schematic_fail(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="no such schematic"):
+        schematic.pass_faults(tmp_path / "none.cdl", "vimux_mux4_2", {"p": 0.89, "n": 0.51})
+
+
+def test_inverters_are_no_pass_devices():
+    _, devices = schematic.read("cells/vimux_einv_1.cdl", "vimux_einv_1")
+    assert schematic.pass_devices(devices) == []
 
 
 # output buffer ratio

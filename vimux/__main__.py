@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, draw, generate, kit, lef, liberty, place, route, topology, verilog
+from . import cells, characterise, draw, generate, kit, lef, liberty, place, route, sketch, topology, verilog
 from .rules import RuleError, load_rules
 from .topology import SUPPLIES, TopologyError
 
@@ -99,6 +99,32 @@ def do_try(args):
     routing.stats["grid_seconds"] = grid_seconds
     print(generate.Result(routing, [generate.Attempt(grid.placement_text, placement.sites, "routed")],
                           route_seconds=time.perf_counter() - started).report(), end="")
+
+
+def do_sketch(args):
+    rules, template = _setting()
+    topology = _topology(args.cell)
+    frame = generate.frame_for(topology, template, rules)
+    columns = place.pair_columns(topology)
+    placement = _described(args.placement, columns, frame)
+    started = time.perf_counter()
+    grid = route.build_grid(topology, placement, frame, columns)
+    grid_seconds = time.perf_counter() - started
+    started = time.perf_counter()
+    found = sketch.Sketcher(grid).run()
+    print(f"{topology.name}: {placement.sites} sites, {len(grid.elements)} shapes, grid {grid_seconds:.1f} s, "
+          f"sketch {time.perf_counter() - started:.1f} s in {found.rounds} rounds")
+    for net in grid.nets:
+        if net not in found.routes:
+            state = "not joined"
+        elif net in found.clear:
+            state = "clear"
+        else:
+            state = "in clashes"
+        print(f"  {net}: {state}")
+    clashing = [net for net in grid.nets if net in found.routes and net not in found.clear]
+    print(f"{len(clashing)} of {len(grid.nets)} nets in clashes" + (f" ({' '.join(clashing)})" if clashing else "")
+          + f", {len(grid.nets) - len(found.routes)} not joined")
 
 
 def do_template(args):
@@ -322,6 +348,10 @@ def main(argv=None):
     step.add_argument("cell")
     step.add_argument("placement")
     step.set_defaults(run=do_try)
+    step = steps.add_parser("sketch", help="sketch one placement and print each net's clash state")
+    step.add_argument("cell")
+    step.add_argument("placement")
+    step.set_defaults(run=do_sketch)
     step = steps.add_parser("characterise")
     step.add_argument("cell")
     step.add_argument("--corner", required=True)

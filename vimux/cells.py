@@ -2,6 +2,9 @@ from .topology import Device, Topology, TopologyError
 
 NMOS_UNIT = 0.74
 PMOS_UNIT = 1.12
+# the widest transmission gates that leave the outer poly lanes free over them (frame.lane_widest)
+NMOS_PASS = 0.51
+PMOS_PASS = 0.89
 
 
 def n(name, gate, source, drain, drive=1, width=None):
@@ -63,27 +66,36 @@ def mux2_4():
         {"X": "(S&A1)|(!S&A0)"})
 
 
+def pass_p(name, gate, source, drain):
+    return p(name, gate, source, drain, width=PMOS_PASS)
+
+
+def pass_n(name, gate, source, drain):
+    return n(name, gate, source, drain, width=NMOS_PASS)
+
+
 def mux4_2():
     # a tree of transmission gates, S0 choosing within each pair and S1 between the pairs,
-    # then a buffer of drive 1 and drive 2 onto X
+    # then a buffer of drive 1 and drive 2 onto X; the gates are narrowed so that the select
+    # nets can run on the outer poly lanes
     return Topology(
         "vimux_mux4_2", ("A0", "A1", "A2", "A3", "S0", "S1"), ("X",),
         (p("MP_S0", "S0", "VDD", "S0B"),
          n("MN_S0", "S0", "VSS", "S0B"),
          p("MP_S1", "S1", "VDD", "S1B"),
          n("MN_S1", "S1", "VSS", "S1B"),
-         p("MP_A0", "S0", "A0", "N01"),
-         n("MN_A0", "S0B", "A0", "N01"),
-         p("MP_A1", "S0B", "A1", "N01"),
-         n("MN_A1", "S0", "A1", "N01"),
-         p("MP_A2", "S0", "A2", "N23"),
-         n("MN_A2", "S0B", "A2", "N23"),
-         p("MP_A3", "S0B", "A3", "N23"),
-         n("MN_A3", "S0", "A3", "N23"),
-         p("MP_B0", "S1", "N01", "M"),
-         n("MN_B0", "S1B", "N01", "M"),
-         p("MP_B1", "S1B", "N23", "M"),
-         n("MN_B1", "S1", "N23", "M"),
+         pass_p("MP_A0", "S0", "A0", "N01"),
+         pass_n("MN_A0", "S0B", "A0", "N01"),
+         pass_p("MP_A1", "S0B", "A1", "N01"),
+         pass_n("MN_A1", "S0", "A1", "N01"),
+         pass_p("MP_A2", "S0", "A2", "N23"),
+         pass_n("MN_A2", "S0B", "A2", "N23"),
+         pass_p("MP_A3", "S0B", "A3", "N23"),
+         pass_n("MN_A3", "S0", "A3", "N23"),
+         pass_p("MP_B0", "S1", "N01", "M"),
+         pass_n("MN_B0", "S1B", "N01", "M"),
+         pass_p("MP_B1", "S1B", "N23", "M"),
+         pass_n("MN_B1", "S1", "N23", "M"),
          *inverter("XB", "M", 1),
          *inverter("X", "XB", 2)),
         {"X": "(!S1&!S0&A0)|(!S1&S0&A1)|(S1&!S0&A2)|(S1&S0&A3)"})

@@ -19,6 +19,9 @@ class Frame:
     half_pitch: int
     n_bottom: int
     p_top: int
+    n_top: int
+    p_bottom: int
+    lanes: dict
     contact_pitch: int
     rows: tuple
     via_rows: tuple
@@ -36,18 +39,35 @@ class Frame:
         return math.ceil(self.width(halves) / self.site)
 
     def activ_span(self, kind, width):
+        # a device narrower than its strip sits on the strip's inner edge
         if kind == "n":
-            return self.n_bottom, self.n_bottom + nm(width)
-        return self.p_top - nm(width), self.p_top
+            return self.n_top - nm(width), self.n_top
+        return self.p_bottom, self.p_bottom + nm(width)
 
     def strip_contacts(self, kind, width):
         # nmos rows climb from the strip's outer edge and pmos rows hang from it, so that
-        # dropping the inner or the outer contact opens a track beside the strip
+        # dropping the inner or the outer contact opens a track beside the strip; a narrower
+        # device keeps the rows that fit it
         low, high = self.activ_span(kind, width)
         enclosure = nm(self.rules["Cnt_c"]) + nm(self.rules["Cnt_a"]) // 2
         if kind == "n":
-            return tuple(range(low + enclosure, high - enclosure + 1, self.contact_pitch))
-        return tuple(reversed(range(high - enclosure, low + enclosure - 1, -self.contact_pitch)))
+            rows = range(self.n_bottom + enclosure, self.n_top - enclosure + 1, self.contact_pitch)
+        else:
+            rows = reversed(range(self.p_top - enclosure, self.p_bottom + enclosure - 1, -self.contact_pitch))
+        return tuple(y for y in rows if low + enclosure <= y <= high - enclosure)
+
+    def lane_widest(self, kind):
+        """the widest device, in nm, whose gate ends Gat_c past its Activ and Gat_b short of the
+        outer lane of its strip"""
+        extension = nm(self.rules["Gat_b"]) + nm(self.rules["Gat_c"])
+        low, high = self.lanes[kind]
+        grid = nm(self.rules["grid"])
+        if kind == "n":
+            return (self.n_top - high - extension) // grid * grid
+        return (low - extension - self.p_bottom) // grid * grid
+
+    def leaves_lane(self, kind, width):
+        return nm(width) <= self.lane_widest(kind)
 
 
 def build(template, rules, n_width=0.74, p_width=1.12):
@@ -70,6 +90,10 @@ def build(template, rules, n_width=0.74, p_width=1.12):
     n_top = n_bottom + nm(n_width)
     p_bottom = p_top - nm(p_width)
 
+    # outer poly lanes, Gat_d from the tie Activ, below the nmos and above the pmos strip
+    lanes = {"n": (nm(template.sub_tie[1]) + r["Gat_d"], nm(template.sub_tie[1]) + r["Gat_d"] + r["Gat_a"]),
+             "p": (nm(template.well_tie[0]) - r["Gat_d"] - r["Gat_a"], nm(template.well_tie[0]) - r["Gat_d"])}
+
     # poly contacts between the strips at the lowest, middle and highest height that Cnt_e allows
     lowest = snap_up(n_top + r["Cnt_e"] + half_cont, grid)
     highest = (p_bottom - r["Cnt_e"] - half_cont) // grid * grid
@@ -89,7 +113,8 @@ def build(template, rules, n_width=0.74, p_width=1.12):
     # the contact pitch, clear of the innermost contacts; poly contacts reach them with their own metal
     bottom = nm(template.vss_rail[1]) + r["M1_e"] + half_wire
     top = nm(template.vdd_rail[0]) - r["M1_e"] - half_wire
-    frame = Frame(site, height, edge, half_pitch, n_bottom, p_top, contact_pitch, (), (), poly_levels,
+    frame = Frame(site, height, edge, half_pitch, n_bottom, p_top, n_top, p_bottom, lanes, contact_pitch, (), (),
+                  poly_levels,
                   poly_contacts, r["Gat_c"], dict(rules), template)
     n_rows = frame.strip_contacts("n", n_width)
     p_rows = frame.strip_contacts("p", p_width)

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from . import frame as frames
 from .place import Placement, Placer, PlaceError
-from .route import RouteError, build_grid, route, track_use
+from .route import RouteError, build_grid, lane_use, route, track_use
 
 MAX_TRIES = 30
 TRIES_PER_WIDTH = 10
@@ -28,6 +28,7 @@ class Result:
     def report(self):
         grid = self.routing.grid
         stats = self.routing.stats
+        lanes = lane_use(self.routing)
         lines = [f"cell {grid.topology.name}",
                  f"width {grid.width / 1000:.2f} um, {grid.width // grid.frame.site} sites, "
                  f"{grid.halves} half pitches, offset {self.routing.offset / 1000:.3f} um",
@@ -41,6 +42,9 @@ class Result:
                                                           sorted(stats.get("corridors", {}).items())),
                  "depth labels: " + (", ".join(stats.get("labelled", [])) or "none")
                  + f", {stats.get('deepenings', 0)} deepenings",
+                 "outer poly lanes: " + "; ".join(f"{where} {', '.join(nets) or 'none'}" for where, nets in
+                                                   (("below the nmos strip", lanes["n"]),
+                                                    ("above the pmos strip", lanes["p"]))),
                  "metal1 tracks with horizontal runs:"]
         for row, nets in track_use(self.routing).items():
             lines.append(f"  y {row / 1000:.3f} um: {', '.join(nets)}")
@@ -54,10 +58,11 @@ class Result:
 
 
 def frame_for(topology, template, rules):
-    widths = {"n": [], "p": []}
+    # strips of unit width at least, so that narrowed devices leave the space between them as it is
+    widths = {"n": [0.74], "p": [1.12]}
     for device in topology.devices:
         widths[device.kind].append(device.width)
-    return frames.build(template, rules, max(widths["n"] or [0.74]), max(widths["p"] or [1.12]))
+    return frames.build(template, rules, max(widths["n"]), max(widths["p"]))
 
 
 def generate(topology, template, rules, max_tries=None, max_sites=None, first=None, take_unproved=False,

@@ -139,6 +139,9 @@ class _Shapes:
         self.half_wire = self.rules["M1_a"] // 2
         self.half_poly = self.rules["Gat_a"] // 2
         self.cap = self.half_cont + self.rules["M1_c1"]
+        # gates of each strip that leave its outer lane, and gates that block it
+        self.leaving = {"p": False, "n": False}
+        self.blocking = {"p": [], "n": []}
 
     def add(self, name, kind, shapes, net=None, offsets=None):
         self.elements.append(Element(name, kind, shapes, net, offsets))
@@ -163,6 +166,10 @@ class _Shapes:
                 gate = (x + hp - nm(device.length) // 2, low - frame.gate_extension,
                         x + hp + nm(device.length) // 2, high + frame.gate_extension)
                 self.add(f"gate_{kind}{position + 1}", "gate", {"poly": [gate]}, device.gate)
+                if frame.leaves_lane(kind, device.width):
+                    self.leaving[kind] = True
+                else:
+                    self.blocking[kind].append(gate)
                 self.devices.append((device, position + 1, flip))
         return strip
 
@@ -247,15 +254,27 @@ class _Shapes:
         cross a wire"""
         frame, half_poly, half_cont, half_wire, cap = self.frame, self.half_poly, self.half_cont, self.half_wire, self.cap
         pxs = sorted(x for x in xs if 0 <= x <= self.halves * self.hp)
-        levels = tuple(sorted(set(frame.poly_levels) | set(frame.rows)))
+        # an outer lane only beside a strip that has a device narrow enough to leave it
+        lanes = {kind: sum(frame.lanes[kind]) // 2 for kind in ("n", "p") if self.leaving[kind]}
+        levels = tuple(sorted(set(frame.poly_levels) | set(frame.rows) | set(lanes.values())))
         heights = tuple(sorted(set(frame.poly_contacts) | set(frame.rows)))
         pad = half_cont + self.rules["Cnt_d"]
+
+        def blocked(box):
+            # lane poly keeps Gat_b from the gates of devices too wide to leave the lane
+            return any(box_distance(box, gate) < self.rules["Gat_b"]
+                       for kind in lanes for gate in self.blocking[kind]
+                       if (box[1] < frame.lanes[kind][1] if kind == "n" else box[3] > frame.lanes[kind][0]))
+
+        def add_poly(name, kind, box):
+            if not blocked(box):
+                self.add(name, kind, {"poly": [box]})
+
         for x in pxs:
             for y in levels:
-                self.add(f"po_{x}_{y}", "pnode", {"poly": [(x - half_poly, y - half_poly, x + half_poly, y + half_poly)]})
+                add_poly(f"po_{x}_{y}", "pnode", (x - half_poly, y - half_poly, x + half_poly, y + half_poly))
             for low, high in zip(levels, levels[1:]):
-                self.add(f"pov_{x}_{low}", "pedge",
-                         {"poly": [(x - half_poly, low - half_poly, x + half_poly, high + half_poly)]})
+                add_poly(f"pov_{x}_{low}", "pedge", (x - half_poly, low - half_poly, x + half_poly, high + half_poly))
             for y in heights:
                 cont = (x - half_cont, y - half_cont, x + half_cont, y + half_cont)
                 square = (x - pad, y - pad, x + pad, y + pad)
@@ -265,8 +284,7 @@ class _Shapes:
                                                     "M1": [(x - half_wire, y - cap, x + half_wire, y + cap)]})
         for left, right in zip(pxs, pxs[1:]):
             for y in levels:
-                self.add(f"poh_{left}_{y}", "pedge",
-                         {"poly": [(left - half_poly, y - half_poly, right + half_poly, y + half_poly)]})
+                add_poly(f"poh_{left}_{y}", "pedge", (left - half_poly, y - half_poly, right + half_poly, y + half_poly))
 
     def landings(self, offsets):
         """via landings of the block router's grid, for each choice of cell offset"""

@@ -208,11 +208,19 @@ def ends(device, flip):
     return (device.drain, device.source) if flip else (device.source, device.drain)
 
 
+def shares(a, b):
+    """whether two devices of a strip may share a contact column; of unequal widths they never do,
+    since the narrower device's gate would end over field within Gat_d of the wider one's Activ"""
+    return a.width == b.width
+
+
 def clash(left, right, left_slot, right_slot):
     for kind in ("p", "n"):
         a, b = getattr(left, kind), getattr(right, kind)
         if a is None or b is None:
             continue
+        if not shares(a, b):
+            return True
         if ends(a, getattr(left_slot, kind + "_flip"))[1] != ends(b, getattr(right_slot, kind + "_flip"))[0]:
             return True
     return False
@@ -336,6 +344,8 @@ class Placer:
         # neighbours that share a diffusion contact must face with equal nets
         def facing(a, b):
             options = []
+            if not shares(a, b):
+                return options
             for fa in (False, True):
                 for fb in (False, True):
                     if ends(a, fa)[1] == ends(b, fb)[0]:

@@ -11,7 +11,7 @@ from .lattice import OPTIONAL, RouteError, build_grid, pieces_of, roots
 from .sketch import Sketcher
 from .topology import SUPPLIES
 
-__all__ = ["RouteError", "Routing", "build_grid", "route", "track_use"]
+__all__ = ["RouteError", "Routing", "build_grid", "lane_use", "route", "track_use"]
 
 SEED = 11
 RESOURCE_LIMIT = 400_000_000
@@ -331,11 +331,12 @@ class _Model:
 
 
 def _valid_width_cut(elements, on, neighbours, net, layer, group, spot):
-    """a neck under the width rule is mended only by a shape of the net over the spot"""
+    """a neck under the width rule is mended only by a shape of the net over the spot that the
+    model does not draw; the drawn ones are the group, so they stand in the premise"""
     fixers = set()
     for i in group:
         for j in neighbours[i]:
-            if j in group or (j, net) not in on or layer not in elements[j].shapes:
+            if j in group or (j, net) not in on or on[j, net] == "true" or layer not in elements[j].shapes:
                 continue
             if any(db.Box(*box).overlaps(spot) or db.Box(*box).touches(spot) for box in elements[j].shapes[layer]):
                 fixers.add(j)
@@ -663,6 +664,21 @@ def track_use(routing):
     return {row: sorted(nets) for row, nets in sorted(rows.items())}
 
 
+def lane_use(routing):
+    """the nets whose poly runs on the outer lane below the nmos strip (n) and above the pmos strip (p)"""
+    lanes = routing.grid.frame.lanes
+    found = {"n": set(), "p": set()}
+    for element, net in routing.used():
+        if element.kind not in ("pnode", "pedge"):
+            continue
+        for box in element.shapes["poly"]:
+            if box[1] < lanes["n"][1]:
+                found["n"].add(net)
+            if box[3] > lanes["p"][0]:
+                found["p"].add(net)
+    return {kind: sorted(nets) for kind, nets in found.items()}
+
+
 def _merged(elements, members, layer):
     region = db.Region()
     for i in members:
@@ -680,7 +696,9 @@ def _thin_joins(elements, chosen, widths):
             members = [i for i, n in chosen.items() if n == net and layer in elements[i].shapes]
             for pair in _merged(elements, members, layer).width_check(width).each():
                 spot = pair.bbox().enlarged(1, 1)
-                group = sorted(i for i in members if not elements[i].net
+                # a drawn diffusion contact over the neck belongs to it, or the cut would list it as
+                # a fill and the model would meet the cut as it stands
+                group = sorted(i for i in members if (not elements[i].net or elements[i].kind in OPTIONAL)
                                and any(db.Box(*box).overlaps(spot) or db.Box(*box).touches(spot)
                                        for box in elements[i].shapes[layer]))
                 if group:

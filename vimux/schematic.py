@@ -93,6 +93,27 @@ def parallel(devices):
     return list(groups.values())
 
 
+def pass_devices(devices):
+    """the transmission gates' devices: a pmos and an nmos on the same two channel nets, neither a
+    supply, with different gates"""
+    found = []
+    for p in devices:
+        if p.kind != "p" or {p.drain, p.source} & set(SUPPLIES):
+            continue
+        for n in devices:
+            if n.kind == "n" and {n.drain, n.source} == {p.drain, p.source} and n.gate != p.gate:
+                found += [d for d in (p, n) if d not in found]
+    return found
+
+
+def pass_faults(path, cell, widths):
+    """each transmission-gate device of a schematic whose width is not the one given for its kind
+    (widths: {"p": um, "n": um})"""
+    _, devices = read(path, cell)
+    return [f"{cell}: {d.name} is {d.width:.2f} um wide, its pass {d.model[-4:]} should be {widths[d.kind]:.2f} um"
+            for d in pass_devices(devices) if abs(d.width - widths[d.kind]) > 1e-6]
+
+
 def _across(device, net):
     return device.source if device.drain == net else device.drain
 

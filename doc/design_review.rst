@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R24 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
+The findings R1 to R25, R27, R28 and R31 to R33 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,36 @@ The findings R1 to R24 of the design review of the architecture are listed below
      - medium
      - Widening stops at 4,000,000 assertions, and the placement is then undecided with its last core. A placement whose sketch leaves a net in clashes gets 30 rounds, one whose sketch is clear 200.
      - tests/test_corridor.py::test_assertion_limit_just_past
+   * - R25
+     - The sketch of vimux_mux4_2 left 12 to 14 of its 15 nets in clashes, and of its first stage alone 9 of 10, with S0 and S0B meeting on the poly between the strips. The lattice had no poly above the PMOS or below the NMOS strip.
+     - high
+     - Outer poly lanes at y = 0.22 to 0.35 um and 3.43 to 3.56 um, Gat_d from the tie Activ, offered beside a strip whose devices are narrow enough to end Gat_b short of them. The 4:1 cells' transmission gates are 0.89 um PMOS and 0.51 um NMOS on the inner edges of the strips. Devices of unequal width never share a contact column.
+     - tests/test_lanes.py (lane edges and widest devices, one grid step wider, the narrowed first stage routed and clean in signoff's drc and lvs); `make capacity` prints the sketches of the narrowed tree and of vimux_mux4_2; library:vimux_mux4_2 until the cell is signed off
+   * - R27
+     - The width cut of a Metal1 neck listed a diffusion contact already drawn over the neck among the shapes that could mend it, so the model met the cut as it stood and the first stage looped for 200 rounds.
+     - medium
+     - Every drawn optional shape over the neck stands in the premise of the cut, and only shapes the model does not draw are its fills.
+     - tests/test_lanes.py::test_first_stage_routes_in_a_few_checks and test_unfixed_width_cut_loops, which applies tests/cases/width_cut_unfixed.patch to a copy
+   * - R28
+     - Characterisation of the three drawn cells took 88, 134 and 329 s on two cores, so the 11 cells of the release would take about 50 minutes against the 20-minute row.
+     - high
+     - A target of 109 s of wall time a cell for both corners on two workers (218 core-s), met before the rest of the core is drawn, with signoff's arcs check still confirming each slowest side state.
+     - the characterisation time of each fragment that CI prints; library:characterise:time_per_cell until the target is met
+   * - R31
+     - The buffer fault's build made both Liberty fragments of vimux_mux2_4, though only the typical Liberty item of rebuilt catches the fault.
+     - medium
+     - The fault's build characterises the typical fragment only, and signoff's faults check prints its time beside the sign-off row of the CI budget.
+     - the [[fault]] entry of tests/faults/mux2_4_buffer_equal.patch, built by `make again`; the faults time in signoff's output in CI
+   * - R32
+     - The characterisation budget was argued on 13 cells where the release has 11, and called 50 minutes past the whole CI budget where it is past the 20-minute row.
+     - low
+     - The estimate is given for 11 cells, with the target in wall time and core-seconds a cell.
+     - library:characterise:time_per_cell
+   * - R33
+     - The kit's sg13g2_mux4_1 was given as the precedent for 0.89 and 0.51 um gates, but it keeps 1.0 um PMOS under its upper bar by lowering its Activ into a notch of NWell and pSD, which the template does not allow.
+     - low
+     - The widths rest on the template arithmetic alone (lane edges at 3.43 and 0.35 um). At the slow corner on the schematic the narrowed gates add 9.2 ps rising and 17.7 ps falling from A0 to X at 0.0234 pF and 0.61 % and 1.36 % at 0.6 pF, and the output transition moves by 0.6 ps or less.
+     - benches/review/narrow_gate.sp, held against a hand calculation of the on-resistance ratio by tests/test_benches.py::test_narrow_gate_resistance_ratio_against_the_widths
 
 Second review
 -------------

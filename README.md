@@ -16,7 +16,7 @@ Both commands are run from the repository root.
 | `make views` | copies the built LEF and Liberty into lef/ and lib/, then writes verilog/ from the copied Liberty |
 | `make block` | runs OpenROAD-flow-scripts on flow/block to build/block/6_final.odb and 6_final.gds, the routed block that signoff reads; part of `make check` |
 | `make again CELL=NAME` | places, routes, draws, abstracts and extracts one cell again, characterises it at the typical corner and merges the typical Liberty with the other cells' fragments as they stand; the build of the buffer fault |
-| `make capacity` | tries the 9-site placement of vimux_mux2i_1, then places and routes the router's capacity case, a transmission-gate 4:1 tree, with one try; not part of `make check` |
+| `make capacity` | tries the 9-site placement of vimux_mux2i_1 and the narrowed first stage of vimux_mux4_2, then sketches the narrowed transmission-gate 4:1 tree and vimux_mux4_2's first placement and prints each net's clash state; not part of `make check` |
 
 `make check` passes when the tests pass and signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which CI prints after each run.
 
@@ -59,11 +59,13 @@ The place step tries a kept placement first: the one left in build/place/CELL.js
 
 ## Layout template
 
-The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_stdcell by `vimux.kit`. Inside it, vimux places the NMOS strip on the substrate side from y = 0.48 um and the PMOS strip down from y = 3.30 um, the distances that pSD.j and pSD.i set from the tie implants. Every shape keeps an edge margin that lets it abut the tightest kit cell and a mirrored copy of itself: 0.09 um for GatPoly and Metal1 and 0.11 um for Activ, where pSD.c less the pSD extension past the cell edge (0.18 - 0.07 um) sets the margin, so that a PMOS strip at the edge stays enclosed by pSD.
+The kit's row template (rails, wells, implants, ties, site) is read from sg13g2_stdcell by `vimux.kit`. Inside it, vimux places the NMOS strip on the substrate side from y = 0.48 um and the PMOS strip down from y = 3.30 um, the distances that pSD.j and pSD.i set from the tie implants. A device narrower than its strip sits on the strip's inner edge (NMOS top 1.22 um, PMOS bottom 2.18 um) and keeps the strip's contact rows that fit it, so the space between the strips does not change. Below the NMOS strip and above the PMOS strip run the outer poly lanes, y = 0.22 to 0.35 um and 3.43 to 3.56 um, Gat.d from the tie Activ. A gate of another net must end Gat.b short of a lane, so a device under a lane is at most 0.51 um (NMOS) or 0.89 um (PMOS) wide: 1.22 - 0.51 - Gat.c - Gat.b = 0.35 um, and 2.18 + 0.89 + Gat.c + Gat.b = 3.43 um. `vimux.frame` computes the lane edges and the widest devices from the rule table. The kit's sg13g2_mux4_1 runs its select bars in the same places, but keeps 1.0 um PMOS under its upper bar by lowering the Activ into a notch of NWell and pSD, which the template's fixed well and implant edges do not allow.
+
+Every shape keeps an edge margin that lets it abut the tightest kit cell and a mirrored copy of itself: 0.09 um for GatPoly and Metal1 and 0.11 um for Activ, where pSD.c less the pSD extension past the cell edge (0.18 - 0.07 um) sets the margin, so that a PMOS strip at the edge stays enclosed by pSD.
 
 ## Placer
 
-Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. A select pair's run never ends the row and has a break of at least one and a half pitches on each side, and where its inside node drives a gate elsewhere, the break on the side of that gate is two pitches wide. The outer columns of a split run are Metal1 walls, so each select gate end that leaves the run sideways needs a poly contact outside it, and a contact 0.255 um from a wall (a one-pitch break or a cell end) leaves 0.095 um of Metal1 space against M1.b's 0.18 um; a run in common-gate pairing crosses its two data nets instead, and each of them leaves on its own side. With this rule vimux_mux2i_1's least width is 10 sites, and its second placement routes (see Cells). Two neighbours where the diffusion of one carries a gate net of the other, as the first inverter of a buffer beside a finger of the second, have a break between them: with the two sharing a contact column, the router left every such 15-site placement of vimux_mux2_4 that it tried undecided, the poly contact of the second inverter's gates having no lattice position between the first inverter's output column and the gates. The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
+Transmission gates are offered to CP-SAT in both pairings, each select pair as two split columns (one PMOS and one NMOS on the same two diffusion nets) or as two common-gate columns. The other devices are paired by common gate, and the rest stand alone. CP-SAT chooses the pairing, the order of the columns, the orientation of every device and the width of every break: one pitch (0.51 um), one and a half or two, and no more than two breaks in a row. A select pair's run never ends the row and has a break of at least one and a half pitches on each side, and where its inside node drives a gate elsewhere, the break on the side of that gate is two pitches wide. The outer columns of a split run are Metal1 walls, so each select gate end that leaves the run sideways needs a poly contact outside it, and a contact 0.255 um from a wall (a one-pitch break or a cell end) leaves 0.095 um of Metal1 space against M1.b's 0.18 um; a run in common-gate pairing crosses its two data nets instead, and each of them leaves on its own side. With this rule vimux_mux2i_1's least width is 10 sites, and its second placement routes (see Cells). Devices of unequal width in one strip never share a contact column, because the narrower device's gate would end over field within Gat.d of the wider device's Activ. Two neighbours where the diffusion of one carries a gate net of the other, as the first inverter of a buffer beside a finger of the second, have a break between them: with the two sharing a contact column, the router left every such 15-site placement of vimux_mux2_4 that it tried undecided, the poly contact of the second inverter's gates having no lattice position between the first inverter's output column and the gates. The objective is the width in sites, then the spans of the nets, then the room in the breaks, so that spare width of a site goes to the breaks.
 
 ## Router
 
@@ -73,7 +75,7 @@ The router works on a lattice of optional shapes, each of which z3 may give to o
 | --- | --- |
 | diffusion contacts | every contact row that fits each terminal; a terminal keeps one or more, an output of the last stage keeps all |
 | Metal1 nodes and wires | every half pitch, one past each end, and the free positions inside wide breaks; rows on the tracks inside both rails, every contact row, the via rows of the block router, and tracks at the contact pitch between the strips |
-| poly nodes and wires | a lane that meets the gate ends of each strip, three contact heights between the strips, and every Metal1 row where no diffusion is near (breaks and cell ends) |
+| poly nodes and wires | a lane that meets the gate ends of each strip, three contact heights between the strips, every Metal1 row where no diffusion is near (breaks and cell ends), and the outer lanes of a strip that has a device narrow enough to leave them, except within Gat.b of a wider device's gate |
 | poly contacts | the three contact heights between the strips (0.26 um apart, so a split column takes one at the lowest and one at the highest), and the Metal1 rows in breaks |
 | via landings | the block router's grid, for each cell offset |
 
@@ -83,15 +85,17 @@ The routing starts from a sketch, a negotiated-congestion maze routing of the wh
 
 z3 sees each net only within its corridor (vimux/corridor.py): the shapes within 2 touch steps of its sketch, or, for a net that the sketch did not join, within its join radius on the empty lattice and two more steps. The join radius is the least number of steps around each piece of the net's own shapes at which the pieces meet and one of them reaches a pin. A net has literals on its corridor and on the shapes beside it (its halo). The halo literals are held false under the corridor's group (corridor:NET:STEPS), so every other constraint, and every cut below, is written as it would be on the whole lattice. A corridor is widened to 4 and 8 steps and then to the whole lattice when an unsat core names its group or its depth labels (below), when the border of a connection cut leaves it, or when a second sketch of a loose net leaves it. Widening retires the narrow groups, whose literals are then held false. Past 4,000,000 assertions no corridor is widened, and the placement is left undecided with the groups that last asked for widening. A placement is proved unroutable only by an unsat core that names no narrow corridor and no depth bound under the shape count of its corridor.
 
-Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). The router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d, necks under M1.a or Gat.a (a shape of the net over the neck must be drawn), and a signal port whose Metal1 is in more than one piece (a pin is one piece, and the drawing refuses more) are cut the same way. Such a cut grows a loose piece by a shape or two a round. So a net whose model is in pieces in 3 rounds (`LABEL_ROUNDS`) gets depth labels over its corridor, one Boolean for each shape and depth (`_Model.label` in vimux/route.py): a drawn shape has a depth at or under a bound, and a shape at depth k is drawn and is the root or touches a shape at depth k - 1, so every drawn shape of the net is joined to its root. The bound starts at twice the touch steps from the root to the farthest shape of the corridor, and two more, and is never more than the shapes the labels range over. The labels are tracked under a group of their own (depth:NET:STEPS:BOUND) and follow the corridor when it widens. A core that names them at a narrow width widens the corridor. A core that names them on the whole lattice doubles the bound once (`DEEPENINGS`); a second such core leaves the placement undecided. Only labels whose bound is the shape count of their corridor are exact. Labels on every net from the first check were tried as well (2026-12-21). They routed tests/cases/top_track.toml, but the buffer fault's 18-site vimux_mux2_4 had not routed after 14 minutes, where labels on the loose nets alone route it in 13 solves (S labelled). Integer and bit-vector depths, tried on one placement of vimux_einv_1 before corridors, ran 120 to 220 s and each time ended on the resource limit. With labels after 3 rounds, tests/cases/top_track.toml, which 30 rounds of cuts alone left undecided, routes in 6 solves and 11.7 s with A, B and W labelled (`vimux place tests/cases/top_track.toml --tries 1`, 2026-12-21); the library cells route as before, with no net labelled. Every shape of the sketch is the initial value of its literal, and the sketch of each net that ends clear of the others is a hint that z3 is asked to keep; a hint in an unsat core is dropped. A net left in pieces is sketched again around the shapes that the model gives the other nets, and that sketch becomes its initial values and, where it is clear, its hint. A placement whose sketch is clear for every net gets 200 rounds, and one whose sketch leaves a net in clashes 30, after which it is rejected as undecided. Earlier versions asked for fewer shapes after the first model, and no such step ever ended in a joined model, so the first joined model is drawn. Each model has a z3 context of its own, so a routing does not depend on the routings made before it in the same process. The solver runs under a resource limit (`rlimit`), a count of assertions and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
+Each net must be one tree of touching shapes from its root (a rail, a gate or a terminal). The router asks z3 for a model, finds the pieces of each net that do not reach their root, and cuts each with a constraint that any routing meets (a shape beside the piece must be on), then solves again. Metal1 pieces under M1.d, necks under M1.a or Gat.a (a shape of the net over the neck that the model does not draw must be drawn, and the drawn ones, diffusion contacts too, stand in the premise), and a signal port whose Metal1 is in more than one piece (a pin is one piece, and the drawing refuses more) are cut the same way. Such a cut grows a loose piece by a shape or two a round. So a net whose model is in pieces in 3 rounds (`LABEL_ROUNDS`) gets depth labels over its corridor, one Boolean for each shape and depth (`_Model.label` in vimux/route.py): a drawn shape has a depth at or under a bound, and a shape at depth k is drawn and is the root or touches a shape at depth k - 1, so every drawn shape of the net is joined to its root. The bound starts at twice the touch steps from the root to the farthest shape of the corridor, and two more, and is never more than the shapes the labels range over. The labels are tracked under a group of their own (depth:NET:STEPS:BOUND) and follow the corridor when it widens. A core that names them at a narrow width widens the corridor. A core that names them on the whole lattice doubles the bound once (`DEEPENINGS`); a second such core leaves the placement undecided. Only labels whose bound is the shape count of their corridor are exact. Labels on every net from the first check were tried as well (2026-12-21). They routed tests/cases/top_track.toml, but the buffer fault's 18-site vimux_mux2_4 had not routed after 14 minutes, where labels on the loose nets alone route it in 13 solves (S labelled). Integer and bit-vector depths, tried on one placement of vimux_einv_1 before corridors, ran 120 to 220 s and each time ended on the resource limit. With labels after 3 rounds, tests/cases/top_track.toml, which 30 rounds of cuts alone left undecided, routes in 6 solves and 11.7 s with A, B and W labelled (`vimux place tests/cases/top_track.toml --tries 1`, 2026-12-21); the library cells route as before, with no net labelled. Every shape of the sketch is the initial value of its literal, and the sketch of each net that ends clear of the others is a hint that z3 is asked to keep; a hint in an unsat core is dropped. A net left in pieces is sketched again around the shapes that the model gives the other nets, and that sketch becomes its initial values and, where it is clear, its hint. A placement whose sketch is clear for every net gets 200 rounds, and one whose sketch leaves a net in clashes 30, after which it is rejected as undecided. Earlier versions asked for fewer shapes after the first model, and no such step ever ended in a joined model, so the first joined model is drawn. Each model has a z3 context of its own, so a routing does not depend on the routings made before it in the same process. The solver runs under a resource limit (`rlimit`), a count of assertions and a fixed count of rounds, never a time-out. A layout is only written from a model that z3 returned as sat and whose nets are all joined.
 
-`python -m vimux try CELL "PLACEMENT"` routes one placement written as the place reports write it and prints the routing report, with the lattice size, net literals, assertions, each net's final corridor and the grid, sketch and z3 times.
+`python -m vimux try CELL "PLACEMENT"` routes one placement written as the place reports write it and prints the routing report, with the lattice size, net literals, assertions, each net's final corridor, the nets on the outer lanes and the grid, sketch and z3 times. `python -m vimux sketch CELL "PLACEMENT"` runs the sketch alone and prints each net's state after it: clear, in clashes or not joined.
+
+The narrowed first stage of vimux_mux4_2 (tests/cases/tg_select_runs_narrow.toml, the S0 inverter and both A runs at 13 sites) routes in 3 checks, with S0 on both outer lanes, and tests/test_lanes.py draws it and passes it through signoff's drc and lvs against tests/cases/case_tg_select_runs_narrow.cdl. Before the width cut kept drawn contacts in its premise, the same placement ran through all 200 rounds without a joined routing (177 s, 546,153 assertions); with it, it routes in 3 checks, 15.5 s of z3 and 46 s in all at 545,300 assertions (`vimux try`, 2026-12-21, beside other runs).
 
 Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um). The template asks for two, and that row stays in signoff/pending.
 
 ## Cells
 
-Drive N gives every device of the last stage the widths of sg13g2_inv_N (NMOS 0.74 um and PMOS 1.12 um per unit, L = 0.13 um). In a stacked stage each device of the stack has those widths. The first inverter of a buffered cell is half the size of its second. No cell repeats a name, or a pair of function and drive, of the kit.
+Drive N gives every device of the last stage the widths of sg13g2_inv_N (NMOS 0.74 um and PMOS 1.12 um per unit, L = 0.13 um). In a stacked stage each device of the stack has those widths. The transmission gates of the 2:1 cells are of unit width, and those of the 4:1 cells 0.89 um PMOS and 0.51 um NMOS, the widest that leave the outer lanes free. At the slow corner on the schematic (benches/review/narrow_gate.sp) the narrowed gates have 1.25 to 1.51 times the on-resistance of unit gates, and add 9.2 ps rising and 17.7 ps falling from A0 to X of vimux_mux4_2 at 0.0234 pF, 0.61 % and 1.36 % at 0.6 pF, with output transitions 0.6 ps or less apart (tests/test_benches.py, 2026-12-21). The first inverter of a buffered cell is half the size of its second. No cell repeats a name, or a pair of function and drive, of the kit.
 
 The central cells must pass every check and route in the block before the rest are drawn.
 

@@ -111,9 +111,10 @@ again:
 placements: $(PLACED)
 	for cell in $(CELLS); do $(VIMUX) keep $$cell; done
 
-# the router's capacity cases: the 9-site placement of vimux_mux2i_1 beside its select inverter, the
-# narrowed first stage of vimux_mux4_2 routed, and the sketches of the narrowed transmission-gate 4:1 tree
-# and of vimux_mux4_2's first placement, with each net's clash state; not part of check, see signoff/pending
+# the router's capacity cases, each through the choice among negotiated trees: the 9-site placement of
+# vimux_mux2i_1 beside its select inverter, the narrowed first stage of vimux_mux4_2, and the narrowed
+# transmission-gate 4:1 tree and vimux_mux4_2's first placement, each sketched first with every net's
+# clash state; not part of check, see signoff/pending
 FIRST_STAGE := MP_S0~+MN_S0~ |2| MP_A0+MN_A0 MP_A1~+MN_A1~ |2| MP_A3+MN_A3 MP_A2~+MN_A2~ |2|
 TREE := MP_Y~+MN_Y~ MP_S1+MN_S1 |2| MP_B1+MN_B1 MP_B0~+MN_B0~ |1.5| MP_A2+MN_A2 MP_A3~+MN_A3~ |1.5| MP_A1+MN_A1 MP_A0~+MN_A0~ |1.5| MP_S0+MN_S0
 MUX4_FIRST := MP_S0~+MN_S0~ |1.5| MP_A0+MN_A0 MP_A1~+MN_A1~ |1.5| MP_A3+MN_A3 MP_A2~+MN_A2~ |1.5| MP_B1+MN_B1 MP_B0~+MN_B0~ |2| MP_S1~+MN_S1~ MP_XB+MN_XB | MP_X_0+MN_X_0 MP_X_1~+MN_X_1~
@@ -121,7 +122,9 @@ capacity:
 	$(TIME) $(VIMUX) try vimux_mux2i_1 "MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |1| MP_S+MN_S"
 	$(TIME) $(VIMUX) try tests/cases/tg_select_runs_narrow.toml "$(FIRST_STAGE)"
 	$(TIME) $(VIMUX) sketch tests/cases/tg_mux4_tree_narrow.toml "$(TREE)"
+	$(TIME) $(VIMUX) try tests/cases/tg_mux4_tree_narrow.toml "$(TREE)"
 	$(TIME) $(VIMUX) sketch vimux_mux4_2 "$(MUX4_FIRST)"
+	$(TIME) $(VIMUX) try vimux_mux4_2 "$(MUX4_FIRST)"
 
 # the routed block: OpenROAD-flow-scripts from flow/block/config.mk, in a work folder of its own,
 # with the committed LEF and Liberty and the built GDS

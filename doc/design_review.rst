@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R25, R27, R28 and R31 to R33 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
+The findings R1 to R33 of the design review of the architecture are listed below with their fixes. The last column names the test or signoff run that covers a finding. Where the part that covers it is not built yet, that column names the row of signoff/pending that holds the finding until then.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ The findings R1 to R25, R27, R28 and R31 to R33 of the design review of the arch
      - high
      - Outer poly lanes at y = 0.22 to 0.35 um and 3.43 to 3.56 um, Gat_d from the tie Activ, offered beside a strip whose devices are narrow enough to end Gat_b short of them. The 4:1 cells' transmission gates are 0.89 um PMOS and 0.51 um NMOS on the inner edges of the strips. Devices of unequal width never share a contact column.
      - tests/test_lanes.py (lane edges and widest devices, one grid step wider, the narrowed first stage routed and clean in signoff's drc and lvs); `make capacity` prints the sketches of the narrowed tree and of vimux_mux4_2; library:vimux_mux4_2 until the cell is signed off
+   * - R26
+     - With the lanes, z3 did not decide the 21-site vimux_mux4_2 or the tree within 30 minutes: a single check of the corridor model at 1.7 to 2.1 million assertions ran past 25 minutes.
+     - high
+     - z3 first picks one negotiated tree for each net (vimux/choose.py), with each net's pick tracked under its name, and the corridor model checks the sat choice. Trees are mended to keep the rules inside their net, or dropped. An unsat choice after 5 negotiations leaves the placement undecided with a core of nets.
+     - tests/test_choose.py (unsat with both nets in the core, sat with one more clear tree, the cheaper tree in either order, a neck mended or dropped, the round that makes the choice sat and one fewer); vimux_einv_1, vimux_mux2i_1 and vimux_mux2_4 routed by the choice in one corridor check each; the tries of vimux_mux4_2 in its report and in library:vimux_mux4_2
    * - R27
      - The width cut of a Metal1 neck listed a diffusion contact already drawn over the neck among the shapes that could mend it, so the model met the cut as it stood and the first stage looped for 200 rounds.
      - medium
@@ -147,6 +152,16 @@ The findings R1 to R25, R27, R28 and R31 to R33 of the design review of the arch
      - high
      - A target of 109 s of wall time a cell for both corners on two workers (218 core-s), met before the rest of the core is drawn, with signoff's arcs check still confirming each slowest side state.
      - the characterisation time of each fragment that CI prints; library:characterise:time_per_cell until the target is met
+   * - R29
+     - A selection core follows the pool of trees, not the placement, so a cut taken from it would remove placements with no proof behind it.
+     - high
+     - A placement left undecided is cut with its mirror image and the reorderings of its identical fingers only; cuts that reach other placements come only from a whole-lattice unsat of the corridor model.
+     - tests/test_choose.py::test_undecided_choice_cuts_its_placement_and_mirror_only
+   * - R30
+     - Three negotiations of 220 to 400 s for each 4:1 cell would take the layout step past its 10 minutes.
+     - high
+     - The negotiation settings that gave the sat choice (history weight and dearer nets) are kept in cells/CELL.place.json beside the placement and run first, so a clean build runs one negotiation and one choice; after its first round a negotiation rips up only the nets in clashes.
+     - the layout step's time of each cell that CI prints; tests/test_choose.py (garbled settings end the step)
    * - R31
      - The buffer fault's build made both Liberty fragments of vimux_mux2_4, though only the typical Liberty item of rebuilt catches the fault.
      - medium

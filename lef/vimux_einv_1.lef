@@ -23,9 +23,8 @@ MACRO vimux_einv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 1.155 1.105 1.36 ;
-        RECT 0.815 1.36 1.155 1.365 ;
-        RECT 0.895 1.365 1.155 1.52 ;
+        RECT 0.815 1.155 1.105 1.365 ;
+        RECT 0.945 1.365 1.105 1.57 ;
     END
   END A
   PIN EN
@@ -33,11 +32,9 @@ MACRO vimux_einv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.335 1.115 1.545 1.31 ;
-        RECT 1.335 1.31 1.615 1.36 ;
-        RECT 1.335 1.36 1.665 1.405 ;
-        RECT 1.405 1.405 1.665 1.52 ;
-        RECT 1.455 1.52 1.615 1.57 ;
+        RECT 1.295 1.155 1.585 1.36 ;
+        RECT 1.295 1.36 1.665 1.365 ;
+        RECT 1.405 1.365 1.665 1.52 ;
     END
   END EN
   PIN VDD

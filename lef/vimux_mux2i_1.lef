@@ -42,11 +42,10 @@ MACRO vimux_mux2i_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.2 0.44 3.23 0.6 ;
-        RECT 1.37 0.6 1.53 1.57 ;
-        RECT 3.07 0.6 3.23 0.735 ;
-        RECT 3.07 0.735 3.505 0.945 ;
-        RECT 3.07 0.945 3.23 2.12 ;
+        RECT 1.37 0.44 1.53 1.57 ;
+        RECT 1.53 0.44 3.07 0.6 ;
+        RECT 3.07 0.44 3.23 2.12 ;
+        RECT 3.23 0.735 3.505 0.945 ;
     END
   END S
   PIN VDD
@@ -73,16 +72,16 @@ MACRO vimux_mux2i_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.15 2.39 1.41 2.44 ;
-        RECT 1.15 2.44 1.53 2.55 ;
-        RECT 1.2 2.55 1.53 2.6 ;
+        RECT 0.895 1.88 1.155 2.04 ;
+        RECT 0.945 1.6 1.105 1.88 ;
+        RECT 0.945 2.04 1.105 2.12 ;
+        RECT 1.15 2.44 1.53 2.6 ;
         RECT 1.37 2.6 1.53 2.86 ;
         RECT 1.37 2.86 2.38 3.02 ;
         RECT 2.22 0.84 2.38 2.86 ;
-        RECT 3.41 1.28 3.495 1.57 ;
-        RECT 3.495 1.18 3.57 1.57 ;
-        RECT 3.57 1.18 4.26 1.44 ;
-        RECT 4.26 0.5 4.42 2.6 ;
+        RECT 3.41 1.28 3.57 1.76 ;
+        RECT 3.57 1.6 4.26 1.76 ;
+        RECT 4.26 0.84 4.42 2.6 ;
   END
 END vimux_mux2i_1
 

@@ -49,8 +49,10 @@ def chain_grid(edges, size, nets=("A",)):
         neighbours[b].add(a)
     elements = [lattice.Element(f"s{i}", "node", {"M1": [(i, 0, i + 1, 1)]}, candidates=tuple(nets))
                 for i in range(size)]
+    # width rules of 1 nm, which every joint of these unit shapes meets
+    frame = types.SimpleNamespace(rules={"M1_a": 0.001, "Gat_a": 0.001})
     return types.SimpleNamespace(elements=elements, neighbours=neighbours, near=[set() for _ in range(size)],
-                                 nets=list(nets), ports=(), terminals=[], close=[], offsets=(0,))
+                                 nets=list(nets), ports=(), terminals=[], close=[], offsets=(0,), frame=frame)
 
 
 def test_search_takes_the_cheaper_of_two_ways():

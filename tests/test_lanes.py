@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import os
 import shutil
 import subprocess
@@ -181,8 +182,6 @@ def test_one_grid_step_wider_gate_blocks_the_lane_under_it(kit):
 NARROW_STAGE = CASES / "tg_select_runs_narrow.toml"
 ROOT = CASES.parent.parent
 UNFIXED = CASES / "width_cut_unfixed.patch"
-# the unfixed width cut loops through all 200 rounds (177 s, 2026-12-21); this many show it
-UNFIXED_ROUNDS = 10
 
 
 @pytest.fixture(scope="module")
@@ -211,7 +210,7 @@ def test_first_stage_passes_drc_and_lvs(first_stage, kit):
     draw.write(first_stage, folder / f"{name}.gds")
     lef.write(folder / f"{name}.gds", name, ports_of(first_stage.grid.topology), folder / f"{name}.lef",
               site=template.site, height=template.height)
-    run = subprocess.run(["signoff", "run", "tests/cases/first_stage.toml", "--only", "drc,lvs"],
+    run = subprocess.run(["signoff", "run", "tests/cases/signoff/first_stage.toml", "--only", "drc,lvs"],
                          cwd=ROOT, capture_output=True, text=True)
     lines = run.stdout.splitlines()
     assert run.returncode == 0, run.stdout + run.stderr
@@ -219,24 +218,60 @@ def test_first_stage_passes_drc_and_lvs(first_stage, kit):
     assert any(line.startswith("PASS  lvs") for line in lines), run.stdout
 
 
-def test_unfixed_width_cut_loops(tmp_path):
+NECK_SCRIPT = """
+import json, sys
+import z3
+from vimux import route
+from tests.test_lanes import FIRST_STAGE, NARROW_STAGE, grid_of, kit
+grid = grid_of(NARROW_STAGE, FIRST_STAGE, kit.__wrapped__())
+elements = grid.elements
+widths = {"M1": 160, "poly": 130}
+# a diffusion contact and a free metal1 shape of its net that overlap it by a sliver: a neck that the
+# contact covers
+for i, j in grid.touch:
+    contact, wire = elements[i], elements[j]
+    if contact.kind != "contact":
+        i, j, contact, wire = j, i, wire, contact
+    if contact.kind != "contact" or wire.net or "M1" not in wire.shapes or contact.net not in wire.candidates:
+        continue
+    net = contact.net
+    drawn = {i: net, j: net}
+    for name, layer, group, spot in route._thin_joins(elements, drawn, widths):
+        on = {(k, n): ("true" if elements[k].net and elements[k].kind != "contact" else f"|on_{k}|")
+              for k, e in enumerate(elements) for n in e.candidates}
+        cut = route._valid_width_cut(elements, on, grid.neighbours, net, layer, group, spot)
+        names = sorted({term.strip("|()") for term in cut.replace("(", " ").replace(")", " ").split()
+                        if term.startswith("|")})
+        values = {n: z3.Bool(n) for n in names}
+        text = "".join(f"(declare-const |{n}| Bool)" for n in names) + f"(assert {cut})"
+        term = z3.parse_smt2_string(text)[0]
+        model = [(values[f"on_{k}"], z3.BoolVal(k in drawn)) for k in (i, j) if f"on_{k}" in values]
+        model += [(v, z3.BoolVal(False)) for n, v in values.items() if n not in (f"on_{i}", f"on_{j}")]
+        met = z3.is_true(z3.simplify(z3.substitute(term, *model)))
+        print(json.dumps({"contact": contact.name, "wire": wire.name, "met": met}))
+        sys.exit(0)
+print(json.dumps({"contact": None}))
+"""
+
+
+def neck_cut(folder):
+    """whether the width cut of a neck that a drawn diffusion contact covers is met by the drawing as it
+    stands, with the router in folder"""
+    run = subprocess.run([sys.executable, "-c", NECK_SCRIPT], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "PYTHONPATH": f"{folder}{os.pathsep}{ROOT}"})
+    assert run.returncode == 0, run.stderr
+    found = json.loads(run.stdout.splitlines()[-1])
+    assert found["contact"], "the first stage has no such neck"
+    return found
+
+
+def test_width_cut_keeps_a_drawn_contact_in_its_premise():
+    assert neck_cut(ROOT)["met"] is False
+
+
+def test_unfixed_width_cut_is_met_as_it_stands(tmp_path):
+    # the cut that the router made before R27, which looped through all 200 rounds on the first stage
     for folder in ("vimux", "rules"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     subprocess.run(["patch", "-p1", "-i", str(UNFIXED)], cwd=tmp_path, check=True, capture_output=True)
-    script = ("from vimux import route\n"
-              "from tests.test_lanes import FIRST_STAGE, NARROW_STAGE, grid_of, kit\n"
-              "print(route.__file__)\n"
-              "grid = grid_of(NARROW_STAGE, FIRST_STAGE, kit.__wrapped__())\n"
-              "try:\n"
-              f"    route.route(grid, rounds={UNFIXED_ROUNDS})\n"
-              "    print('routed')\n"
-              "except route.RouteError as error:\n"
-              "    print(error.status, error)\n")
-    # run in the copy, whose own vimux comes first on the path
-    run = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "PYTHONPATH": f"{tmp_path}{os.pathsep}{ROOT}"})
-    assert run.returncode == 0, run.stderr
-    where, outcome = run.stdout.splitlines()[:2]
-    assert Path(where).is_relative_to(tmp_path)
-    assert outcome.startswith("unknown"), run.stdout
-    assert f"{UNFIXED_ROUNDS} rounds of connection, area and width cuts" in outcome
+    assert neck_cut(tmp_path)["met"] is True

@@ -15,7 +15,8 @@ from vimux.topology import Topology, TopologyError, load
 CASES = Path(__file__).resolve().parent / "cases"
 
 # the router's capacity cases, run by make capacity
-CAPACITY = (CASES / "tg_mux4_tree.toml", CASES / "tg_select_runs.toml")
+CAPACITY = tuple(CASES / f"{stem}.toml" for stem in ("tg_mux4_tree", "tg_select_runs", "tg_mux4_tree_narrow",
+                                                     "tg_select_runs_narrow"))
 
 # the buffered mux cells (18 and 22 devices) are too large to enumerate, and CP-SAT proves no
 # placement of them within its deterministic limit, as with the capacity case

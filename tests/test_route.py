@@ -28,7 +28,7 @@ INVERTER = CASES / "inverter.toml"
 LOOSENED = ROOT / "tests" / "faults" / "cnt_c_loosened.patch"
 LIBRARY = ["vimux_einv_1", "vimux_mux2i_1"]
 CORE_WORDS = ("short", "exclusive", "offset", "sketch")
-CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area", "corridor", "depth")
+CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area", "corridor", "depth", "choice")
 
 
 @pytest.fixture(scope="module")
@@ -344,8 +344,9 @@ def test_core_faults(kit):
 def crowded_error(kit):
     topology = load(CROWDED)
     grid = grid_for(topology, first_placement(topology, kit), kit)
+    # the whole-lattice corridor model, the only proof of unroutable
     with pytest.raises(route.RouteError) as caught:
-        route.route(grid)
+        route.route(grid, choose=False)
     return grid, caught.value
 
 
@@ -683,7 +684,8 @@ FREEDOMS = ("library:router:freedom_cases: the case routes without the track it 
 @pytest.fixture(scope="module", params=["top_track", "bottom_track"])
 def freedom_routing(request, kit):
     topology = load(CASES / f"{request.param}.toml")
-    return request.param, route.route(grid_for(topology, first_placement(topology, kit), kit))
+    # the corridor model alone, whose depth labels these cases were written for
+    return request.param, route.route(grid_for(topology, first_placement(topology, kit), kit), choose=False)
 
 
 def test_freedom_case_routes(freedom_routing):
@@ -805,6 +807,17 @@ def test_wall_case_routes_over_the_strap(kit):
     placement = place.Placement((place.Slot(index["MP2+MN2"], True, True),
                                  place.Slot(index["MP1+MN1"], True, True)), frame.sites(4))
     assert place.fits(placement, columns)
-    routing = route.route(grid_for(topology, placement, kit))
+    routing = route.route(grid_for(topology, placement, kit), choose=False)
     rows = route.track_use(routing)
     assert any("X" in nets for row, nets in rows.items() if row > frame.strip_contacts("p", 1.12)[0])
+
+
+CHOICE = ("library:router:choice_cases: the choice among negotiated trees leaves the router's freedom "
+          "cases undecided, which the corridor model alone routes")
+
+
+@pytest.mark.xfail(strict=True, raises=route.RouteError, reason=CHOICE)
+@pytest.mark.parametrize("stem", ["top_track", "bottom_track"])
+def test_choice_routes_the_freedom_cases(stem, kit):
+    topology = load(CASES / f"{stem}.toml")
+    route.route(grid_for(topology, first_placement(topology, kit), kit))

@@ -8,10 +8,10 @@ module vimux_mux2_4 (X, A0, A1, S);
   assign X = (S&A1)|(~S&A0);
 
   specify
-    (A0 => X) = (0.174, 0.164);
-    (A1 => X) = (0.175, 0.163);
-    if (A0&~A1) (S => X) = (0.184, 0.170);
-    if (~A0&A1) (S => X) = (0.197, 0.189);
+    (A0 => X) = (0.171, 0.161);
+    (A1 => X) = (0.172, 0.160);
+    if (A0&~A1) (S => X) = (0.180, 0.167);
+    if (~A0&A1) (S => X) = (0.194, 0.186);
   endspecify
 endmodule
 `endcelldefine

@@ -9,9 +9,9 @@ module vimux_mux2i_1 (Y, A0, A1, S);
 
   specify
     (A0 => Y) = (0.132, 0.123);
-    (A1 => Y) = (0.130, 0.123);
-    if (~A0&A1) (S => Y) = (0.157, 0.145);
-    if (A0&~A1) (S => Y) = (0.133, 0.126);
+    (A1 => Y) = (0.131, 0.124);
+    if (~A0&A1) (S => Y) = (0.158, 0.145);
+    if (A0&~A1) (S => Y) = (0.134, 0.126);
   endspecify
 endmodule
 `endcelldefine

@@ -144,15 +144,17 @@ def do_place(args):
     options = {"max_tries": args.tries} if args.tries else {}
     if args.least_sites:
         options["min_sites"] = args.least_sites
-    result = generate.generate(topology, template, rules, first=_previous(topology),
+    first, negotiations = _previous(topology)
+    result = generate.generate(topology, template, rules, first=first, negotiations=negotiations,
                                take_unproved=args.unproved, **options)
     routing = result.routing
     name = topology.name
     data = {"cell": name,
             "slots": _slots(routing.grid.placement),
             "sites": routing.grid.placement.sites,
+            "negotiations": routing.stats.get("negotiations", []),
             "tries": [{"placement": a.placement, "sites": a.sites, "status": a.status,
-                       "core": list(a.core)} for a in result.attempts]}
+                       "core": list(a.core), "selection": a.selection} for a in result.attempts]}
     out = BUILD / "place" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
@@ -176,23 +178,39 @@ def _write_route(routing, result):
     report.write_text(result.report())
 
 
+def _negotiations(data, path):
+    """the negotiation settings kept with a placement: a list of {"weight": number, "dearer": [nets]}"""
+    found = data.get("negotiations", [])
+    if not isinstance(found, list):
+        raise TypeError(f"{path}: negotiations is not a list")
+    for entry in found:
+        if (not isinstance(entry, dict) or set(entry) != {"weight", "dearer"}
+                or not isinstance(entry["weight"], (int, float)) or isinstance(entry["weight"], bool)
+                or not entry["weight"] > 0 or not isinstance(entry["dearer"], list)
+                or not all(isinstance(net, str) for net in entry["dearer"])):
+            raise TypeError(f"{path}: negotiation {entry!r} is not a weight and a list of dearer nets")
+    return found
+
+
 def _previous(topology):
-    """the last accepted placement, or the committed one, tried first while its columns still fit"""
+    """the last accepted placement, or the committed one, tried first while its columns still fit, with
+    the negotiations that routed it; a kept file that cannot be read ends the step"""
     for path in (BUILD / "place" / f"{topology.name}.json", COMMITTED / f"{topology.name}.place.json"):
         if not path.is_file():
             continue
         try:
-            placement = _placement(json.loads(path.read_text()))
+            data = json.loads(path.read_text())
+            placement = _placement(data)
+            negotiations = _negotiations(data, path)
         except (json.JSONDecodeError, KeyError, TypeError) as error:
-            print(f"{topology.name}: {path} is not read ({error})", flush=True)
-            continue
+            raise place.PlaceError(f"{path} is not a placement ({error})")
         if not place.fits(placement, place.pair_columns(topology)):
             print(f"{topology.name}: the placement in {path} no longer fits", flush=True)
             continue
         print(f"{topology.name}: trying the placement in {path} first", flush=True)
-        return placement
+        return placement, negotiations
     print(f"{topology.name}: the search starts afresh", flush=True)
-    return None
+    return None, None
 
 
 def do_route(args):
@@ -210,7 +228,11 @@ def do_route(args):
         except json.JSONDecodeError:
             pass
     started = time.perf_counter()
-    routing = route.route(grid)
+    try:
+        negotiations = _negotiations(data, placed)
+    except TypeError as error:
+        raise route.RouteError(str(error), ("placement",))
+    routing = route.route(grid, negotiations=negotiations)
     result = generate.Result(routing, [generate.Attempt(t["placement"], t["sites"], t["status"], tuple(t["core"]))
                                        for t in data["tries"]], route_seconds=time.perf_counter() - started)
     _write_route(routing, result)
@@ -248,8 +270,10 @@ def do_keep(args):
     name = topology.name
     data = json.loads((BUILD / "place" / f"{name}.json").read_text())
     kept = {"generated": f"by `make placements` from build/place/{name}.json, the placement that "
-                         "`vimux place` routed; place tries it first",
-            "cell": name, "slots": data["slots"], "sites": data["sites"]}
+                         "`vimux place` routed and the negotiations whose trees z3 chose among; place tries "
+                         "it first and replays them",
+            "cell": name, "slots": data["slots"], "sites": data["sites"],
+            "negotiations": data.get("negotiations", [])}
     out = COMMITTED / f"{name}.place.json"
     out.write_text(json.dumps(kept, indent=1) + "\n")
     print(f"{name}: {out}")

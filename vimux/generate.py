@@ -7,6 +7,8 @@ from .route import RouteError, build_grid, lane_use, route, track_use
 
 MAX_TRIES = 30
 TRIES_PER_WIDTH = 10
+# the widest placement searched, in sites
+MAX_SITES = 25
 
 
 @dataclass
@@ -16,6 +18,7 @@ class Attempt:
     status: str
     core: tuple = ()
     seconds: float = 0.0
+    selection: str = ""
 
 
 @dataclass
@@ -40,6 +43,7 @@ class Result:
                  f"{stats.get('assertions', 0)} assertions, {stats.get('widenings', 0)} widenings",
                  "corridors in touch steps: " + ", ".join(f"{net} {steps}" for net, steps in
                                                           sorted(stats.get("corridors", {}).items())),
+                 "choice among negotiated trees: " + (stats.get("selection") or "not made"),
                  "depth labels: " + (", ".join(stats.get("labelled", [])) or "none")
                  + f", {stats.get('deepenings', 0)} deepenings",
                  "outer poly lanes: " + "; ".join(f"{where} {', '.join(nets) or 'none'}" for where, nets in
@@ -53,6 +57,9 @@ class Result:
             line = f"  {number}. {attempt.placement}  ({attempt.sites} sites) {attempt.status}"
             if attempt.core:
                 line += f", core: {', '.join(attempt.core)}"
+            line += f", {attempt.seconds:.1f} s"
+            if attempt.selection:
+                line += f"\n     {attempt.selection}"
             lines.append(line)
         return "\n".join(lines) + "\n"
 
@@ -65,8 +72,11 @@ def frame_for(topology, template, rules):
     return frames.build(template, rules, max(widths["n"]), max(widths["p"]))
 
 
-def generate(topology, template, rules, max_tries=None, max_sites=None, first=None, take_unproved=False,
-             min_sites=None, **route_options):
+def generate(topology, template, rules, max_tries=None, max_sites=MAX_SITES, first=None, take_unproved=False,
+             min_sites=None, negotiations=None, **route_options):
+    """the first placement that routes; a placement left undecided or proved unroutable is cut with its
+    mirror image and the reorderings of its identical fingers, never by the core of its failure, and the
+    given negotiations are replayed on the first placement only"""
     max_tries = MAX_TRIES if max_tries is None else max_tries
     frame = frame_for(topology, template, rules)
     placer = Placer(topology, frame, max_sites)
@@ -75,9 +85,11 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
     result = Result(None)
     for _ in range(max_tries):
         started = time.perf_counter()
+        replay = None
         try:
             if first is not None:
                 placement, first = Placement(first.slots, frame.sites(first.half_pitches)), None
+                replay = negotiations
             else:
                 placement = placer.solve()
                 if not placer.stats["proved"]:
@@ -94,14 +106,18 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
         grid = build_grid(topology, placement, frame, placer.columns)
         grid_seconds = time.perf_counter() - started
         try:
-            routing = route(grid, **route_options)
+            options = dict(route_options, negotiations=replay) if replay else route_options
+            routing = route(grid, **options)
             routing.stats["grid_seconds"] = grid_seconds
         except RouteError as error:
             result.route_seconds += time.perf_counter() - started
+            selection = getattr(error, "selection", None)
             result.attempts.append(Attempt(grid.placement_text, placement.sites, error.status,
-                                           error.core, time.perf_counter() - started))
+                                           error.core, time.perf_counter() - started,
+                                           selection.describe() if selection else ""))
             print(f"{topology.name}: {grid.placement_text} ({placement.sites} sites) {error.status}, "
-                  f"{time.perf_counter() - started:.1f} s", flush=True)
+                  f"{time.perf_counter() - started:.1f} s" + (f", core {' '.join(error.core)}" if error.core else ""),
+                  flush=True)
             if error.status not in ("unsat", "unknown"):
                 raise
             # an unroutable placement, or one the router could not decide within its limits, is cut
@@ -116,7 +132,7 @@ def generate(topology, template, rules, max_tries=None, max_sites=None, first=No
         result.route_seconds += time.perf_counter() - started
         print(f"{topology.name}: {grid.placement_text} ({placement.sites} sites) routed", flush=True)
         result.attempts.append(Attempt(grid.placement_text, placement.sites, "routed",
-                                       seconds=routing.stats["seconds"]))
+                                       seconds=routing.stats["seconds"], selection=routing.stats.get("selection", "")))
         result.routing = routing
         return result
     proved = all(a.status == "unsat" for a in result.attempts)

@@ -348,7 +348,7 @@ class _Router:
     whose models are cut where a net is in pieces, under the area rule or in a neck; a net in
     pieces in LABEL_ROUNDS rounds gets depth labels"""
 
-    def __init__(self, grid, resource_limit, assertion_limit):
+    def __init__(self, grid, resource_limit, assertion_limit, sketcher=None, sketch=None):
         self.grid = grid
         self.elements = grid.elements
         self.assertion_limit = assertion_limit
@@ -368,9 +368,11 @@ class _Router:
         self.hints = {}
         self.leads = []
 
-        # a maze routing of the whole lattice centres each net's corridor
-        self.sketcher = Sketcher(grid)
-        sketch = self.sketcher.run()
+        # a maze routing of the whole lattice, or the trees that z3 chose among its negotiations,
+        # centres each net's corridor
+        self.sketcher = sketcher or Sketcher(grid)
+        if sketch is None:
+            sketch = self.sketcher.run()
         self.stats.update(sketch_seconds=time.perf_counter() - self.started, sketch_rounds=sketch.rounds,
                           sketch_joined=len(sketch.routes))
         self.centres = {}
@@ -590,11 +592,33 @@ class _Router:
         return Routing(self.grid, self.grid.offsets[choice[0]], nets_of, self.stats)
 
 
-def route(grid, resource_limit=RESOURCE_LIMIT, assertion_limit=ASSERTION_LIMIT, rounds=None):
+def route(grid, resource_limit=RESOURCE_LIMIT, assertion_limit=ASSERTION_LIMIT, rounds=None, choose=True,
+          negotiations=None):
+    """a routing of the grid: z3 first chooses one negotiated tree for each net, and the corridor model
+    around the chosen trees is drawn; without the choice, the corridor model starts from the sketch, as
+    a proof of unroutable must"""
     for port in grid.ports:
         if port not in grid.nets:
             raise RouteError(f"{grid.topology.name}: port {port} has no terminal in the layout", ("ports",))
-    router = _Router(grid, resource_limit, assertion_limit)
+    sketcher = sketch = selection = None
+    if choose:
+        # choose reads this module's rule checks, so it is imported here and not at the top
+        from .choose import select
+        started = time.perf_counter()
+        sketcher = Sketcher(grid)
+        selection = select(grid, sketcher, negotiations)
+        if selection.sketch is None:
+            error = RouteError(f"{grid.topology.name}: placement {grid.placement_text} left undecided: no choice "
+                               f"among the negotiated trees ({selection.describe()}, "
+                               f"{time.perf_counter() - started:.1f} s)", selection.choice.core, "unknown")
+            error.selection = selection
+            raise error
+        sketch = selection.sketch
+    router = _Router(grid, resource_limit, assertion_limit, sketcher, sketch)
+    if selection is not None:
+        router.started = started
+        router.stats.update(selection=selection.describe(), negotiations=selection.negotiations,
+                            sketch_seconds=selection.negotiation_seconds, choice_seconds=selection.choice_seconds)
     if rounds is None:
         rounds = CUT_ROUNDS if len(router.hints) == len(grid.nets) else PROOF_ROUNDS
     return router.run(rounds)

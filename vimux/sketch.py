@@ -1,12 +1,17 @@
 import heapq
 from dataclasses import dataclass, field
 
+from .frame import nm
 from .lattice import OPTIONAL, pieces_of, roots, touching
 from .topology import SUPPLIES
 
 ROUNDS = 10
 PIN_ROUNDS = 6
 PENALTY_GROWTH = 1.5
+# history added where a net made dearer clashed, for each unit of the history weight
+DEARER = 4
+# shapes back along its trail that a contact is kept apart from
+TRAIL_CHECK = 4
 
 
 @dataclass
@@ -27,7 +32,10 @@ class Sketcher:
         self.grid = grid
         elements = grid.elements
         self.size = len(elements)
-        self.neighbours = [sorted(grid.neighbours[i]) for i in range(self.size)]
+        # the sketch steps only across joints as wide as the width rule, so its trees have no neck there
+        widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
+        self.neighbours = [sorted(j for j in grid.neighbours[i] if _wide_joint(elements[i], elements[j], widths))
+                           for i in range(self.size)]
         self.zones = [sorted(set(self.neighbours[i]) | grid.near[i] | {i}) for i in range(self.size)]
         self.landing = [e.kind == "landing" for e in elements]
         self.nets = list(grid.nets)
@@ -42,6 +50,9 @@ class Sketcher:
             if terminal.every:
                 self.own[terminal.net].update(terminal.contacts)
         self.root = roots(grid)
+        # mends a route so that it keeps the rules inside its own net: (net, shapes, offset, pinned)
+        # to the mended shapes, or None where it cannot
+        self.mender = None
         self.allowed = {}
         for net in self.nets:
             row = bytearray(self.size)
@@ -50,9 +61,14 @@ class Sketcher:
                     row[i] = 1
             self.allowed[net] = row
         self.fills = {}
+        # contacts too near to be drawn together, which no shape can join into one
+        self.apart = {}
         for i, j, _, options in grid.close:
             self.fills.setdefault(i, []).append((j, options))
             self.fills.setdefault(j, []).append((i, options))
+            if not options:
+                self.apart.setdefault(i, set()).add(j)
+                self.apart.setdefault(j, set()).add(i)
         # metal1 shapes and the metal1 shapes they touch, for a pin's one piece of metal1
         self.metal = [e.shapes.get("M1", ()) for e in elements]
         self.metal_neighbours = [[j for j in self.neighbours[i] if self.metal[j] and any(
@@ -105,7 +121,8 @@ class Sketcher:
 
     def search(self, tree, goals, usable, cost, held=(), banned=(), neighbours=None):
         """the cheapest trail from a tree of shapes to a goal, or None; a shape closer than its rule
-        to one the net holds is taken only where a shape that fills the gap can be"""
+        to one the net holds is taken only where a shape that fills the gap can be, and a contact
+        never near one of the last TRAIL_CHECK shapes of its own trail"""
         best = {i: 0.0 for i in tree}
         before = {}
         queue = [(0.0, i) for i in sorted(tree)]
@@ -113,12 +130,18 @@ class Sketcher:
         neighbours = neighbours or self.neighbours
         held = set(tree) | set(held)
         verdict = {}
+        fills = self.fills
+        apart = self.apart
+        infinity = float("inf")
 
-        def fits(j):
-            if j not in verdict:
-                verdict[j] = all(k not in held or any(f in held or usable[f] for f in options)
-                                 for k, options in self.fills.get(j, ()))
-            return verdict[j]
+        def clear_of_trail(i, near):
+            for _ in range(TRAIL_CHECK):
+                if i in near:
+                    return False
+                if i not in before:
+                    return True
+                i = before[i]
+            return True
 
         while queue:
             spent, i = heapq.heappop(queue)
@@ -131,13 +154,21 @@ class Sketcher:
                     i = before[i]
                 return trail
             for j in neighbours[i]:
-                if not usable[j] or j in banned or not fits(j):
-                    continue
                 step = spent + cost[j]
-                if step < best.get(j, float("inf")):
-                    best[j] = step
-                    before[j] = i
-                    heapq.heappush(queue, (step, j))
+                if step >= best.get(j, infinity) or not usable[j] or j in banned:
+                    continue
+                fits = verdict.get(j)
+                if fits is None:
+                    fits = verdict[j] = all(k not in held or any(f in held or usable[f] for f in options)
+                                            for k, options in fills.get(j, ()))
+                if not fits:
+                    continue
+                near = apart.get(j)
+                if near and not clear_of_trail(i, near):
+                    continue
+                best[j] = step
+                before[j] = i
+                heapq.heappush(queue, (step, j))
         return None
 
     def wire(self, net, usable, cost, pins=None):
@@ -164,21 +195,26 @@ class Sketcher:
         return self.filled(tree, usable) - own
 
     def filled(self, tree, usable):
-        """the tree, with a shape that fills each gap it leaves between two of its own shapes"""
+        """the tree, with a shape that fills each gap it leaves between two of its own shapes; a fill
+        without a contact first, and never one whose contact is too near one the tree holds"""
         tree = set(tree)
         for i in sorted(tree):
             for j, options in self.fills.get(i, ()):
                 if j not in tree or any(f in tree for f in options):
                     continue
-                fill = next((f for f in options if usable[f]), None)
+                fits = [f for f in options if usable[f] and not self.apart.get(f, set()) & tree]
+                fill = min(fits, key=lambda f: ("cont" in self.grid.elements[f].shapes, f), default=None)
                 if fill is not None:
                     tree.add(fill)
         return tree
 
-    def negotiate(self, nets, offset, rounds, history=None, pinned=False, taken=None):
+    def negotiate(self, nets, offset, rounds, history=None, pinned=False, taken=None, weight=1.0, dearer=(),
+                  trees=None):
         """routes of the nets at one cell offset (None: no pins, and only shapes that every offset
         keeps) around the shapes that other nets have taken, the nets that end clear of all others,
-        and the history of clashes"""
+        and the history of clashes; after the first round only the nets still in clashes are ripped
+        up. A clash adds the weight to a shape's history, DEARER times that where a dearer net clashed.
+        Each round's new routes are appended to trees, where it is given."""
         history = {} if history is None else history
         taken = taken or {}
         outside = self.elsewhere(offset)
@@ -195,8 +231,9 @@ class Sketcher:
         count = [0] * self.size
         penalty = 1.0
         done = 0
+        rerouted = nets
         for done in range(1, rounds + 1):
-            for net in nets:
+            for net in rerouted:
                 for i in zones.pop(net, ()):
                     count[i] -= 1
                 routes.pop(net, None)
@@ -204,20 +241,31 @@ class Sketcher:
                 shapes = self.wire(net, usable[net], cost, goals[net])
                 if shapes is None:
                     continue
+                if self.mender is not None:
+                    shapes = self.mender(net, shapes, offset, pinned) or shapes
                 routes[net] = shapes
                 zones[net] = self.zone(shapes)
                 for i in zones[net]:
                     count[i] += 1
+            if trees is not None:
+                trees.append({net: routes[net] for net in rerouted if net in routes})
             clash = set()
+            dear = set()
+            clashing = set()
             for net, shapes in routes.items():
                 for i in shapes:
                     if count[i] - (i in zones[net]) > 0:
                         clash.add(i)
+                        clashing.add(net)
+                        if net in dearer:
+                            dear.add(i)
             if not clash and len(routes) == len(nets):
                 break
             for i in clash:
-                history[i] = history.get(i, 0) + 1
+                history[i] = history.get(i, 0) + weight * (DEARER if i in dear else 1)
             penalty *= PENALTY_GROWTH
+            # a net that ends clear of the others keeps its route, and so costs the others as it stands
+            rerouted = [net for net in nets if net in clashing or net not in routes]
         clear = {net for net, shapes in routes.items()
                  if not any(count[i] - (i in zones[net]) for i in shapes)}
         return routes, clear, history, done
@@ -275,20 +323,33 @@ class Sketcher:
                 start = next(p for p in pieces if p & start)
             routes[net] = tree - self.own[net]
 
-    def run(self, rounds=ROUNDS, pin_rounds=PIN_ROUNDS):
-        """every net that the rounds join, with a pin at one cell offset where it finds one"""
-        routes, clear, history, done = self.negotiate(self.nets, None, rounds)
+    def run(self, rounds=ROUNDS, pin_rounds=PIN_ROUNDS, weight=1.0, dearer=(), trees=None):
+        """every net that the rounds join, with a pin at one cell offset where it finds one; where trees
+        is given, the routes of every round are appended to it, and the nets are always negotiated again
+        with their pins"""
+        free = [] if trees is not None else None
+        routes, clear, history, done = self.negotiate(self.nets, None, rounds, weight=weight, dearer=dearer,
+                                                      trees=free)
         offsets = range(len(self.grid.offsets))
         ways = [self.pin_ways(routes, k) for k in offsets]
         wanted = [net for net in routes if net in self.signal]
         offset = max(offsets, key=lambda k: (len(ways[k]), -k))
+        if trees is not None:
+            trees += free
         if len(ways[offset]) == len(wanted) and clear == set(routes):
             for net, trail in ways[offset].items():
                 routes[net] = routes[net] | trail
             self.join_pins(routes, clear, offset)
+            if trees is None:
+                return Sketch(routes, clear, set(wanted), offset, done)
+            # more trees from a negotiation with the pins
+            trees.append(dict(routes))
+            self.negotiate(self.nets, offset, pin_rounds, history, pinned=True, weight=weight, dearer=dearer,
+                           trees=trees)
             return Sketch(routes, clear, set(wanted), offset, done)
         # the pins are negotiated with the nets at the offset that served most
-        pinned, clear, _, more = self.negotiate(self.nets, offset, pin_rounds, history, pinned=True)
+        pinned, clear, _, more = self.negotiate(self.nets, offset, pin_rounds, history, pinned=True, weight=weight,
+                                                dearer=dearer, trees=trees)
         for net, shapes in routes.items():
             if net not in pinned:
                 pinned[net] = shapes
@@ -305,3 +366,19 @@ class Sketcher:
         everything.update(routes)
         self.join_pins(everything, clear, offset, nets=routes)
         return {net: everything[net] for net in routes}, clear
+
+
+def _wide_joint(a, b, widths):
+    """whether two touching shapes meet across the width rule on a layer they share, or touch on no
+    such layer (a terminal and its contacts, two contacts that share their square)"""
+    touched = False
+    for layer in widths:
+        for p in a.shapes.get(layer, ()):
+            for q in b.shapes.get(layer, ()):
+                across = min(p[2], q[2]) - max(p[0], q[0])
+                up = min(p[3], q[3]) - max(p[1], q[1])
+                if min(across, up) >= 0:
+                    touched = True
+                    if max(across, up) >= widths[layer]:
+                        return True
+    return not touched

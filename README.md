@@ -43,7 +43,7 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | template | klayout.db | template numbers, compared with the kit's GDS and LEF by a test | now |
 | rules | scripts/rules_from_kit.py | a fresh table under build/rules/, which must equal the committed rules/sg13g2.toml | now |
 | place | CP-SAT | device order and orientation | now |
-| route | z3 | poly, contact and Metal1 shapes, or a failure naming the constraints of its unsat core | now |
+| route | z3 | poly, contact and Metal1 shapes, or a failure naming the nets of an unsat choice or the constraints of an unsat core | now |
 | draw (layout) | klayout.db | build/gds/CELL.gds | now |
 | abstract (lef) | vimux | build/lef/CELL.lef, committed as lef/CELL.lef | now |
 | extract | `signoff extract` | build/extracted/CELL.spice | now |
@@ -53,9 +53,9 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | block | OpenROAD-flow-scripts | build/block/6_final.odb and 6_final.gds | later |
 | study | Yosys, OpenSTA, OpenROAD | doc/synthesis.rst | later |
 
-Placement and routing iterate. When the router rejects a placement, that placement and its mirror image are cut from the CP-SAT model and the next placement is tried, up to 30 tries, looking at wider placements after 10 failures at one width. `python -m vimux place CELL --least-sites N` starts the search at N sites, past narrower widths that an earlier search left undecided. A placement is rejected when z3 proves it unroutable (status unsat, with the groups of its core) or when the router cannot decide it within its limits (status unknown). build/reports/CELL.place.txt lists every placement tried, and describes the routing of the accepted one: its width, offset, solve counts and the Metal1 rows that carry horizontal runs. The place step writes that routing too, so the route step finds it up to date and the report describes the drawn cell.
+Placement and routing iterate. When the router rejects a placement, that placement, its mirror image and the reorderings of its identical fingers are cut from the CP-SAT model and the next placement is tried, up to 30 tries and 25 sites, looking at wider placements after 10 failures at one width. No cut is taken from the core of a failed choice (below), which names nets, not a property of the placement. `python -m vimux place CELL --least-sites N` starts the search at N sites, past narrower widths that an earlier search left undecided. A placement is rejected when z3 proves it unroutable (status unsat, with the groups of its core) or when the router cannot decide it within its limits (status unknown). build/reports/CELL.place.txt lists every placement tried, with its width, status, core and time and its candidates, choice size and answer, and describes the routing of the accepted one: its width, offset, solve counts, outer lanes and the Metal1 rows that carry horizontal runs. The place step writes that routing too, so the route step finds it up to date and the report describes the drawn cell.
 
-The place step tries a kept placement first: the one left in build/place/CELL.json by an earlier build, or else the committed cells/CELL.place.json, while its columns still fit the topology. A change that keeps the device structure (a planted fault, a new rule value) is then routed again without a new search, and a clean build starts from the committed placement. `make placements` writes cells/CELL.place.json from build/place/ and marks it as generated. A clean build gives the same cell every time.
+The place step tries a kept placement first: the one left in build/place/CELL.json by an earlier build, or else the committed cells/CELL.place.json, while its columns still fit the topology. The kept file also holds the settings of the negotiations whose trees z3 chose among (history weight and the nets made dearer), and the place step runs those first, so a clean build runs one negotiation and one choice for each cell. A kept file that cannot be read, or whose settings are not a positive weight and a list of nets, ends the step with a message. A change that keeps the device structure (a planted fault, a new rule value) is then routed again without a new search, and a clean build starts from the committed placement. `make placements` writes cells/CELL.place.json from build/place/ and marks it as generated. A clean build gives the same cell every time.
 
 ## Layout template
 
@@ -81,7 +81,9 @@ The router works on a lattice of optional shapes, each of which z3 may give to o
 
 Shapes that touch carry one net. Shapes closer than their spacing rule (M1.b, M1.e next to a rail, Gat.b, Cnt.b) carry different nets never, and one net only together with a shape that fills the gap. Two contact squares that overlap without being one square, or stand closer than Cnt.b, are never both drawn: merged they would be a contact bar under CntB.a1's 0.34 um. Dropping the inner NMOS contact opens the track at y = 0.52 um below the straps, and dropping the outer PMOS contact opens the track at y = 3.26 um above them. In every break the lattice also has the x positions 0.34 um from each contact column, where a poly contact's Metal1 keeps exactly M1.b from a wall on that column when the far side has no Metal1 at its height. Each constraint is added under a named group, whose names the core of an unsat result reports. The rule values come only from rules/sg13g2.toml.
 
-The routing starts from a sketch, a negotiated-congestion maze routing of the whole lattice (vimux/sketch.py). In each of a fixed count of rounds every net is ripped up and routed again as a tree over its terminals, gates and rail, at a cost that grows for shapes that touch or come closer than a rule to another net's route, and with a history cost on shapes that clashed in earlier rounds. A step closer than a rule to a shape of its own net is taken only where a shape that fills the gap can be drawn. The nets are joined first without their pins, over the shapes that every cell offset keeps. Each signal net then looks for a way to a pin at each offset, and the offset that serves most is kept; where a net still clashes or has no pin, the nets are negotiated again there with their pins. The sketch returns every net that it joined, with the nets that end clear of all others.
+The routing starts from a choice among negotiated trees (vimux/choose.py). Negotiations of the whole lattice (below) give trees of every net, one in each round, first without pins and then with them at one cell offset. Each tree is filled and mended so that it keeps the rules inside its own net: a shape over a Metal1 or poly neck, more Metal1 for a piece under M1.d, a join of a pin in pieces, or a tree joined again without one of two contacts that no shape can fill between. A tree that still breaks one of these is dropped, and the report counts the trees offered, mended and dropped for each net. z3 then picks one tree for each net and one cell offset, so that no two chosen trees of different nets touch or come closer than a rule, with each net's pick tracked under choice:NET, and among the sat choices takes the fewest shapes. An unsat choice sends the nets of its core, made dearer where they clash (their history grows 4 times as fast), and a doubled history weight to the next negotiation, up to 5 negotiations (weights 1, 2, 4, 8 and 16, 10 rounds without pins and 12 with them). A choice still unsat then leaves the placement undecided with its core, which is not a proof of anything. A sat choice is the sketch below, every net clear, and the corridor model checks every rule on it again and draws its joined model. `route(grid, choose=False)` skips the choice, for the named cases that need a whole-lattice proof (tests/cases/route_crowded.toml) and the corridor model's own tests.
+
+The routing of the choice and of a placement without it starts from a sketch, a negotiated-congestion maze routing of the whole lattice (vimux/sketch.py). In each of a fixed count of rounds every net is ripped up and routed again as a tree over its terminals, gates and rail, at a cost that grows for shapes that touch or come closer than a rule to another net's route, and with a history cost on shapes that clashed in earlier rounds. After its first round a negotiation rips up only the nets still in clashes. A step closer than a rule to a shape of its own net is taken only where a shape that fills the gap can be drawn, a contact never comes near one of the last 4 shapes of its own trail, a step across a joint narrower than M1.a or Gat.a is not taken, and a fill without a contact is preferred. The nets are joined first without their pins, over the shapes that every cell offset keeps. Each signal net then looks for a way to a pin at each offset, and the offset that serves most is kept; where a net still clashes or has no pin, the nets are negotiated again there with their pins. The sketch returns every net that it joined, with the nets that end clear of all others.
 
 z3 sees each net only within its corridor (vimux/corridor.py): the shapes within 2 touch steps of its sketch, or, for a net that the sketch did not join, within its join radius on the empty lattice and two more steps. The join radius is the least number of steps around each piece of the net's own shapes at which the pieces meet and one of them reaches a pin. A net has literals on its corridor and on the shapes beside it (its halo). The halo literals are held false under the corridor's group (corridor:NET:STEPS), so every other constraint, and every cut below, is written as it would be on the whole lattice. A corridor is widened to 4 and 8 steps and then to the whole lattice when an unsat core names its group or its depth labels (below), when the border of a connection cut leaves it, or when a second sketch of a loose net leaves it. Widening retires the narrow groups, whose literals are then held false. Past 4,000,000 assertions no corridor is widened, and the placement is left undecided with the groups that last asked for widening. A placement is proved unroutable only by an unsat core that names no narrow corridor and no depth bound under the shape count of its corridor.
 
@@ -108,7 +110,7 @@ The central cells must pass every check and route in the block before the rest a
 
 In a search from an empty build with the corridor router (`python -m vimux place CELL` with no kept placement, on 2026-12-20, pinned to two cores beside other runs), the first placement of vimux_mux2i_1, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided after 30 rounds (93 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.51 s and routing 117 s in all, of which the accepted placement took a 4.8 s grid, a 1.5 s sketch and 10.7 s of z3 in 3 checks. The same run for vimux_einv_1 took 6 tries at 6 sites, CP-SAT 0.57 s and routing 132 s, and routed MP_EN~+MN_EN MP_E MN_E MP_A+MN_A, a placement other than the committed one. The committed placements stay as they are, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
 
-vimux_mux2_4 ends in two fingers of a unit inverter onto XB and four onto X. In a search from an empty build (`python -m vimux place vimux_mux2_4 --tries 30 --unproved`, 2026-12-20, beside other runs) CP-SAT's placements at 15 sites put the select inverter between the X fingers and the select run and the XB fingers at the far end; the first two were left undecided after 138 s and 189 s (four more at 15 sites under the earlier break rules, also on 2026-12-20, after 96 to 153 s). A second search started at 16 sites (`--least-sites 16`) routed its first placement, MP_X_1+MN_X_1 MP_X_0~+MN_X_0~ MP_X_3+MN_X_3 MP_X_2~+MN_X_2~ |1.5| MP_XB_1~+MN_XB_1~ MP_XB_0+MN_XB_0 |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |1.5| MP_S+MN_S: CP-SAT 62 s (not proved narrowest), routing 58 s, of which the accepted placement took a 9.8 s grid, a 5.8 s sketch and 20.6 s of z3 in 13 checks, at 673,856 assertions with every corridor at 2 steps. That placement is committed. At 0.0966 ns input slew and 46.8 fF (the second point of the kit's drive-2 tables) in the committed typical Liberty, A0 to X takes 139 ps rising and 134 ps falling, with 57 ps and 45 ps output transitions; sg13g2_mux2_2 takes 206 ps and 239 ps, with 109 ps and 102 ps. A0's capacitance is 6.4 fF against 2.8 fF, and the leakage is 465 pW against 309 pW.
+vimux_mux2_4 ends in two fingers of a unit inverter onto XB and four onto X. Its committed placement, MP_S~+MN_S~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_XB_0+MN_XB_0 MP_XB_1~+MN_XB_1~ | MP_X_0~+MN_X_0 MP_X_3+MN_X_3~ MP_X_2~+MN_X_2 MP_X_1+MN_X_1~ at 16 sites, is the first that CP-SAT gave from 16 sites up once the router chose among negotiated trees (`python -m vimux place vimux_mux2_4 --unproved --least-sites 16` with no kept placement, 2026-12-21, beside other runs): CP-SAT 68 s (not proved narrowest), routing 34.5 s, of which a 8.9 s grid, one negotiation of 8.2 s with 31 trees and a sat choice of 123 assertions, and 8.0 s of z3 in one corridor check. The placement committed before (MP_X_1+MN_X_1 MP_X_0~+MN_X_0~ MP_X_3+MN_X_3 MP_X_2~+MN_X_2~ |1.5| MP_XB_1~+MN_XB_1~ MP_XB_0+MN_XB_0 |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |1.5| MP_S+MN_S, routed by the corridor model in 13 checks) is left undecided by the choice: 5 negotiations, 447 trees, core A0 M S SB VSS (`vimux try`, 2026-12-21). At 0.0966 ns input slew and 46.8 fF (the second point of the kit's drive-2 tables) in the committed typical Liberty, A0 to X takes 137 ps rising and 132 ps falling, with 57 ps and 46 ps output transitions; sg13g2_mux2_2 takes 206 ps and 239 ps, with 109 ps and 102 ps. A0's capacitance is 6.2 fF against 2.8 fF, and the leakage is 465 pW against 309 pW.
 
 The rest of the core follows.
 
@@ -189,7 +191,7 @@ On ihp-sg13g2 the platform builds its Liberty lists from ADDITIONAL_TYP_LIBS and
 
 | path | contents |
 | --- | --- |
-| vimux/ | the Python package: kit reader, topologies, placer, routing lattice (lattice.py), sketch (sketch.py), corridors (corridor.py) and z3 router (route.py), drawing, LEF writer, characteriser, Liberty reader and writer, Verilog writer |
+| vimux/ | the Python package: kit reader, topologies, placer, routing lattice (lattice.py), sketch (sketch.py), choice among negotiated trees (choose.py), corridors (corridor.py) and z3 router (route.py), drawing, LEF writer, characteriser, Liberty reader and writer, Verilog writer |
 | cells/ | hand-written CDL schematic of each cell, and the generated placement of each drawn cell |
 | rules/ | rules/sg13g2.toml, generated from the kit deck, never edited |
 | scripts/ | the generator of the rule table |

@@ -81,7 +81,8 @@ def _described(text, columns, frame):
     return placement
 
 
-def do_try(args):
+def _placed_grid(args):
+    """the grid of a placement given as the place reports write it, and the seconds it took"""
     rules, template = _setting()
     topology = _topology(args.cell)
     frame = generate.frame_for(topology, template, rules)
@@ -89,7 +90,13 @@ def do_try(args):
     placement = _described(args.placement, columns, frame)
     started = time.perf_counter()
     grid = route.build_grid(topology, placement, frame, columns)
-    grid_seconds = time.perf_counter() - started
+    return grid, time.perf_counter() - started
+
+
+def do_try(args):
+    started = time.perf_counter()
+    grid, grid_seconds = _placed_grid(args)
+    topology, placement = grid.topology, grid.placement
     try:
         routing = route.route(grid)
     except route.RouteError as error:
@@ -102,14 +109,8 @@ def do_try(args):
 
 
 def do_sketch(args):
-    rules, template = _setting()
-    topology = _topology(args.cell)
-    frame = generate.frame_for(topology, template, rules)
-    columns = place.pair_columns(topology)
-    placement = _described(args.placement, columns, frame)
-    started = time.perf_counter()
-    grid = route.build_grid(topology, placement, frame, columns)
-    grid_seconds = time.perf_counter() - started
+    grid, grid_seconds = _placed_grid(args)
+    topology, placement = grid.topology, grid.placement
     started = time.perf_counter()
     found = sketch.Sketcher(grid).run()
     print(f"{topology.name}: {placement.sites} sites, {len(grid.elements)} shapes, grid {grid_seconds:.1f} s, "

@@ -1,4 +1,4 @@
-CELLS := vimux_einv_1 vimux_mux2i_1 vimux_mux2_4
+CELLS := vimux_einv_1 vimux_mux2i_1 vimux_mux2_4 vimux_mux4_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 PYTHON ?= python3
 SIGNOFF ?= signoff

@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 DRIVE = ROOT / "benches" / "drive.sp"
 LEAK = ROOT / "benches" / "tristate_leak.sp"
-CELLS = ("vimux_einv_1", "vimux_mux2i_1", "vimux_mux2_4", "sg13g2_inv_1", "sg13g2_einvn_2")
+CELLS = ("vimux_einv_1", "vimux_mux2i_1", "vimux_mux2_4", "vimux_mux4_2", "sg13g2_inv_1", "sg13g2_einvn_2")
 # the order in which benches/drive.sp prints its ratios
 MUX2_4_RISE, MUX2_4_FALL = 4, 5
 
@@ -31,7 +31,7 @@ def drive(typical, tmp_path_factory):
 
 
 def test_drive_bench_prints_a_ratio_for_each_cell_and_edge(drive):
-    assert len(drive["ratio"]) == 6
+    assert len(drive["ratio"]) == 8
 
 
 def test_drive_ratio_against_two_separate_decks(drive, typical, tmp_path):

@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -219,6 +220,31 @@ def test_ngspice_error_leaves_no_liberty(tmp_path, monkeypatch, capsys):
     assert main(["characterise", "vimux_einv_1", "--corner", TYPICAL, "--jobs", "2"]) == 1
     assert "ngspice failed" in capsys.readouterr().err
     assert not (tmp_path / "build" / "lib").exists()
+
+
+def test_ngspice_notes_stay_out_of_the_printed_lines(tmp_path, monkeypatch):
+    # a note on stderr in the middle of a printed line, as gmin stepping wrote into a leakage run
+    def run(command, cwd, stdout, stderr, stdin):
+        stdout.write("state 13\nvdd#branch = -1.97e-10\nva0#br")
+        stdout.flush()
+        stderr.write("Note: Starting dynamic gmin stepping\n")
+        stdout.write("anch = -3.9e-13\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(characterise.subprocess, "run", run)
+    text = characterise.ngspice(tmp_path)
+    assert "va0#branch = -3.9e-13" in text.splitlines()
+    assert "Note" not in text
+
+
+def test_ngspice_error_on_stderr_fails(tmp_path, monkeypatch):
+    def run(command, cwd, stdout, stderr, stdin):
+        stderr.write("Error: unknown subckt: x1 a b nokit\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(characterise.subprocess, "run", run)
+    with pytest.raises(characterise.CharacteriseError, match="unknown subckt"):
+        characterise.ngspice(tmp_path)
 
 
 def test_missing_netlist_leaves_no_liberty(tmp_path, monkeypatch, capsys):

@@ -141,13 +141,18 @@ def lane_shapes(grid, kind):
             and any((b[1] < lane[1]) if kind == "n" else (b[3] > lane[0]) for b in e.shapes["poly"])]
 
 
+@pytest.fixture(scope="module")
+def narrow_grid(kit):
+    return grid_of(CASES / "tg_select_runs_narrow.toml", FIRST_STAGE, kit)
+
+
 def test_unit_cells_have_no_lanes(kit):
-    grid = grid_of(CASES / "tg_select_runs.toml", FIRST_STAGE, kit)
+    grid = grid_of(CASES / "inverter.toml", "MP+MN", kit)
     assert lane_shapes(grid, "n") == [] and lane_shapes(grid, "p") == []
 
 
-def test_lanes_pass_the_narrowed_gates_and_stop_at_the_inverter(kit):
-    grid = grid_of(CASES / "tg_select_runs_narrow.toml", FIRST_STAGE, kit)
+def test_lanes_pass_the_narrowed_gates_and_stop_at_the_inverter(narrow_grid):
+    grid = narrow_grid
     gap = nm(grid.frame.rules["Gat_b"])
     for kind in ("n", "p"):
         shapes = lane_shapes(grid, kind)
@@ -163,10 +168,10 @@ def test_lanes_pass_the_narrowed_gates_and_stop_at_the_inverter(kit):
             assert any(box_distance(b, box) == 0 for e in shapes for b in e.shapes["poly"]), name
 
 
-def test_one_grid_step_wider_gate_blocks_the_lane_under_it(kit):
+def test_one_grid_step_wider_gate_blocks_the_lane_under_it(kit, narrow_grid):
     topology = load(CASES / "tg_select_runs_narrow.toml")
     wider = widened(topology, {"MP_A0", "MN_A0", "MP_A1", "MN_A1"}, 0.515, 0.895)
-    narrow = grid_of(None, FIRST_STAGE, kit, topology)
+    narrow = narrow_grid
     blocked = grid_of(None, FIRST_STAGE, kit, wider)
     for kind in ("n", "p"):
         names = {e.name for e in lane_shapes(narrow, kind)}
@@ -179,14 +184,13 @@ def test_one_grid_step_wider_gate_blocks_the_lane_under_it(kit):
 
 # the narrowed first stage of vimux_mux4_2, routed, drawn and through signoff's drc and lvs
 
-NARROW_STAGE = CASES / "tg_select_runs_narrow.toml"
 ROOT = CASES.parent.parent
 UNFIXED = CASES / "width_cut_unfixed.patch"
 
 
 @pytest.fixture(scope="module")
-def first_stage(kit):
-    return route.route(grid_of(NARROW_STAGE, FIRST_STAGE, kit))
+def first_stage(narrow_grid):
+    return route.route(narrow_grid)
 
 
 def test_first_stage_routes_in_a_few_checks(first_stage):
@@ -222,8 +226,8 @@ NECK_SCRIPT = """
 import json, sys
 import z3
 from vimux import route
-from tests.test_lanes import FIRST_STAGE, NARROW_STAGE, grid_of, kit
-grid = grid_of(NARROW_STAGE, FIRST_STAGE, kit.__wrapped__())
+from tests.test_lanes import CASES, grid_of, kit
+grid = grid_of(CASES / "inverter.toml", "MP+MN", kit.__wrapped__())
 elements = grid.elements
 widths = {"M1": 160, "poly": 130}
 # a diffusion contact and a free metal1 shape of its net that overlap it by a sliver: a neck that the
@@ -261,7 +265,7 @@ def neck_cut(folder):
                          env={**os.environ, "PYTHONPATH": f"{folder}{os.pathsep}{ROOT}"})
     assert run.returncode == 0, run.stderr
     found = json.loads(run.stdout.splitlines()[-1])
-    assert found["contact"], "the first stage has no such neck"
+    assert found["contact"], "the inverter has no such neck"
     return found
 
 
@@ -275,3 +279,16 @@ def test_unfixed_width_cut_is_met_as_it_stands(tmp_path):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     subprocess.run(["patch", "-p1", "-i", str(UNFIXED)], cwd=tmp_path, check=True, capture_output=True)
     assert neck_cut(tmp_path)["met"] is True
+
+
+def test_mux4_2_report_prints_its_track_use():
+    # make writes the report of each drawn cell before pytest
+    path = ROOT / "build" / "reports" / "vimux_mux4_2.place.txt"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make place writes it")
+    lines = path.read_text().splitlines()
+    start = lines.index("metal1 tracks with horizontal runs:")
+    rows = [line for line in lines[start + 1:] if line.startswith("  y ")]
+    assert rows, "no track is listed"
+    assert all(line.split(": ")[1] for line in rows)
+    assert any(line.startswith("outer poly lanes: ") and "none; above" not in line for line in lines)

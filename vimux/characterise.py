@@ -308,16 +308,21 @@ def clear_stop(stop, step):
 
 
 def ngspice(folder, deck_name="deck.sp"):
+    """the printed output of a batch run; its notes and errors go to a log of their own, since
+    merged into one stream they split printed lines (a gmin stepping note cut a branch current
+    of vimux_mux4_2's leakage run in two)"""
     log = folder / "ngspice.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+    notes = folder / "ngspice.err"
+    with open(log, "w") as stream, open(notes, "w") as errors_stream:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=stream, stderr=errors_stream,
                                 stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
+    both = text + "\n" + notes.read_text(errors="replace")
+    errors = [line for line in both.splitlines()
               if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line]
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
-        raise CharacteriseError(f"ngspice failed in {folder}: {shown} (see {log})")
+        raise CharacteriseError(f"ngspice failed in {folder}: {shown} (see {log} and {notes})")
     return text
 
 

@@ -16,7 +16,7 @@ Both commands are run from the repository root.
 | `make views` | copies the built LEF and Liberty into lef/ and lib/, then writes verilog/ from the copied Liberty |
 | `make block` | runs OpenROAD-flow-scripts on flow/block to build/block/6_final.odb and 6_final.gds, the routed block that signoff reads; part of `make check` |
 | `make again CELL=NAME` | places, routes, draws, abstracts and extracts one cell again, characterises it at the typical corner and merges the typical Liberty with the other cells' fragments as they stand; the build of the buffer fault |
-| `make capacity` | tries the 9-site placement of vimux_mux2i_1 and the narrowed first stage of vimux_mux4_2, then sketches the narrowed transmission-gate 4:1 tree and vimux_mux4_2's first placement and prints each net's clash state; not part of `make check` |
+| `make capacity` | tries the 9-site placement of vimux_mux2i_1 and the narrowed first stage of vimux_mux4_2, then sketches and tries the narrowed transmission-gate 4:1 tree and vimux_mux4_2's first placement, printing each net's clash state after the sketch; not part of `make check` |
 
 `make check` passes when the tests pass and signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which CI prints after each run.
 
@@ -105,12 +105,14 @@ The central cells must pass every check and route in the block before the rest a
 | --- | --- | --- | --- | --- |
 | vimux_mux2i_1 | Y = !(S ? A1 : A0) | 1 | sg13g2_mux2_1 | yes, 10 sites (4.80 um) against the bar of 9 (see signoff/pending) |
 | vimux_mux2_4 | X = S ? A1 : A0 | 4 | sg13g2_mux2_2 | yes, 16 sites (7.68 um) against 11 (5.28 um) for sg13g2_mux2_2 |
-| vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | no |
+| vimux_mux4_2 | X = one of A0..A3 by S1 S0 | 2 | sg13g2_mux4_1 | yes, 25 sites (12.00 um) against 21 (10.08 um) for sg13g2_mux4_1 (see signoff/pending) |
 | vimux_einv_1 | Z = !A when EN, else high impedance | 1 | sg13g2_einvn_2 | yes |
 
 In a search from an empty build with the corridor router (`python -m vimux place CELL` with no kept placement, on 2026-12-20, pinned to two cores beside other runs), the first placement of vimux_mux2i_1, MP_Y+MN_Y |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |2| MP_S~+MN_S~, was left undecided after 30 rounds (93 s), and the second, MP_Y~+MN_Y~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_S+MN_S, routed: CP-SAT 0.51 s and routing 117 s in all, of which the accepted placement took a 4.8 s grid, a 1.5 s sketch and 10.7 s of z3 in 3 checks. The same run for vimux_einv_1 took 6 tries at 6 sites, CP-SAT 0.57 s and routing 132 s, and routed MP_EN~+MN_EN MP_E MN_E MP_A+MN_A, a placement other than the committed one. The committed placements stay as they are, so a clean build routes each cell once. The kit's sg13g2_mux2_1 is also 4.80 um wide. Nine sites, the plan's bar, is not reached: see signoff/pending.
 
 vimux_mux2_4 ends in two fingers of a unit inverter onto XB and four onto X. Its committed placement, MP_S~+MN_S~ |2| MP_T1+MN_T1 MP_T0~+MN_T0~ |2| MP_XB_0+MN_XB_0 MP_XB_1~+MN_XB_1~ | MP_X_0~+MN_X_0 MP_X_3+MN_X_3~ MP_X_2~+MN_X_2 MP_X_1+MN_X_1~ at 16 sites, is the first that CP-SAT gave from 16 sites up once the router chose among negotiated trees (`python -m vimux place vimux_mux2_4 --unproved --least-sites 16` with no kept placement, 2026-12-21, beside other runs): CP-SAT 68 s (not proved narrowest), routing 34.5 s, of which a 8.9 s grid, one negotiation of 8.2 s with 31 trees and a sat choice of 123 assertions, and 8.0 s of z3 in one corridor check. The placement committed before (MP_X_1+MN_X_1 MP_X_0~+MN_X_0~ MP_X_3+MN_X_3 MP_X_2~+MN_X_2~ |1.5| MP_XB_1~+MN_XB_1~ MP_XB_0+MN_XB_0 |2| MP_T0+MN_T0 MP_T1~+MN_T1~ |1.5| MP_S+MN_S, routed by the corridor model in 13 checks) is left undecided by the choice: 5 negotiations, 447 trees, core A0 M S SB VSS (`vimux try`, 2026-12-21). At 0.0966 ns input slew and 46.8 fF (the second point of the kit's drive-2 tables) in the committed typical Liberty, A0 to X takes 137 ps rising and 132 ps falling, with 57 ps and 46 ps output transitions; sg13g2_mux2_2 takes 206 ps and 239 ps, with 109 ps and 102 ps. A0's capacitance is 6.2 fF against 2.8 fF, and the leakage is 465 pW against 309 pW.
+
+vimux_mux4_2 is placed by the generator with its transmission gates narrowed under the outer lanes. Searches through the choice among negotiated trees, started at 20, 21, 22, 23, 24 and 25 sites in parallel (`python -m vimux place vimux_mux4_2 --unproved --least-sites N` with no kept placement, 2026-12-21, beside other runs), left every placement they tried at 20 to 24 sites undecided, and routed the first one at 25 sites: MP_S0+MN_S0 |2| MP_A3+MN_A3 MP_A2~+MN_A2~ |2| MP_A1+MN_A1 MP_A0~+MN_A0~ |1.5| MP_B1+MN_B1 MP_B0~+MN_B0~ |2| MP_S1~+MN_S1~ |2| MP_XB+MN_XB |2| MP_X_1~+MN_X_1 MP_X_0+MN_X_0~. CP-SAT took 188 s (not proved narrowest) and the routing 57 s: a 10.2 s grid, one negotiation of 8.5 s with 76 trees, a sat choice of 643 assertions, and 18 s of z3 in one corridor check at 824,825 assertions. S0B runs on both outer lanes and S1B on the upper one, and eight Metal1 rows carry horizontal runs (0.52, 0.84, 0.97, 1.36, 2.04, 2.47, 2.94 and 3.15 um). The cores of the narrower tries name nets of the transmission-gate runs and the buffer, listed in signoff/pending.
 
 The rest of the core follows.
 
@@ -165,13 +167,13 @@ benches/drive.sp and benches/tristate_leak.sp are signoff's [[bench]] entries, a
 - drive: the output transition (20 to 80 %) at 0.0966 ns input slew and 0.3 pF per unit of drive, over that of sg13g2_inv_1 at 0.3 pF for a plain last stage, or of sg13g2_einvn_2 at 0.6 pF for a stacked one. One ratio for each cell and output edge. At light loads the internal stages set the transition: at 1 fF vimux_mux2_4's ratios are 0.45 rising and 0.52 falling (tests/test_benches.py keeps this as a recorded case).
 - tristate_leak: the current into Z of a disabled vimux_einv_1, with Z held at either rail and A at either level, per um of the stack that leaks (NMOS 0.74 um with Z high, PMOS 1.12 um with Z low), over that of sg13g2_einvn_2 (1.48 um and 2.24 um).
 
-In a signoff run on 2026-12-20 (`signoff run signoff/vimux.toml --only spec`), the twelve drive ratios (six at each corner) were 1.000 to 1.003, and the eight tristate_leak ratios 1.000 to 1.004: the last stages have the widths of the kit cells, and at these loads nothing else counts. tests/test_benches.py holds vimux_mux2_4's drive ratios against two separate decks (vimux_mux2_4 alone at 1.2 pF and sg13g2_inv_1 alone at 0.3 pF) within 1 %.
+In a signoff run of the four central cells on 2026-12-21 (`signoff run signoff/vimux.toml`, beside other runs), the sixteen drive ratios (eight at each corner) were 1.0005 to 1.0041 and the tristate_leak ratios 1.000 to 1.004: the last stages have the widths of the kit cells, and at these loads nothing else counts. vimux_mux4_2 drives 0.6 pF from A0 with S0 and S1 low. tests/test_benches.py holds vimux_mux2_4's drive ratios against two separate decks (vimux_mux2_4 alone at 1.2 pF and sg13g2_inv_1 alone at 0.3 pF) within 1 %.
 
 ## Routed block
 
-flow/block holds vimux_block: ten kit flip-flops and a few kit gates from synthesis around one instance of each drawn vimux cell, with vimux_einv_1's tri-state output on an output port of its own (z). `make block` runs OpenROAD-flow-scripts on it in build/block/work and copies 6_final.odb and 6_final.gds to build/block, which signoff's routed check reads. The vimux instances are set dont_touch before floorplanning (flow/block/dont_touch.tcl), since the platform's MATCH_CELL_FOOTPRINT would let the resizer swap a vimux mux for a kit mux of the same footprint. With dont_touch set before the platform's own global_connect, the block's LVS found the vimux cells' supply pins open (2026-12-20), so the hook joins them first, with the platform's patterns. The flow's `make lvs` is not used.
+flow/block holds vimux_block: eleven kit flip-flops and a few kit gates from synthesis around one instance of each drawn vimux cell, with vimux_einv_1's tri-state output on an output port of its own (z). `make block` runs OpenROAD-flow-scripts on it in build/block/work and copies 6_final.odb and 6_final.gds to build/block, which signoff's routed check reads. The vimux instances are set dont_touch before floorplanning (flow/block/dont_touch.tcl), since the platform's MATCH_CELL_FOOTPRINT would let the resizer swap a vimux mux for a kit mux of the same footprint. With dont_touch set before the platform's own global_connect, the block's LVS found the vimux cells' supply pins open (2026-12-20), so the hook joins them first, with the platform's patterns. The flow's `make lvs` is not used.
 
-In a run on 2026-12-20 (six cores of eight, beside other runs) synthesis gave 18 cells, 599 um2 (three of them vimux cells, 58 um2), in a 160 x 160 um die; the flow took 98 s, and signoff's routed check found no DRC violation and 2,562 devices matching in LVS. vimux_mux4_2 joins the block once it is drawn.
+In a run on 2026-12-21 (`make block JOBS=4` on six cores, beside other runs) synthesis gave 20 cells, 693 um2 (four of them vimux cells, 103 um2), in a 160 x 160 um die; the flow took 106 s, and signoff's routed check found no DRC violation and 2,610 devices matching in LVS, with every vimux cell used as now drawn.
 
 ## Using vimux in an OpenROAD-flow-scripts design
 

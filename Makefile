@@ -138,8 +138,9 @@ $(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard lef/*.lef) $(wildcard l
 	cp $(BLOCK)/work/results/ihp-sg13g2/vimux_block/base/6_final.gds $(BLOCK)/6_final.gds
 	cp $(BLOCK)/work/results/ihp-sg13g2/vimux_block/base/6_final.odb $(BLOCK)/6_final.odb
 
+# the test files are spread over JOBS workers, each file on one, so its module fixtures are made once
 test:
-	$(TIME) $(PYTHON) -m pytest -q tests
+	$(TIME) $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 # signoff prints the time of each check, the planted faults among them
 signoff:

@@ -215,8 +215,7 @@ def _previous(topology):
 
 
 def do_route(args):
-    grid = _grid(args.cell)
-    name = grid.topology.name
+    name = _topology(args.cell).name
     placed = BUILD / "place" / f"{name}.json"
     routed = BUILD / "route" / f"{name}.json"
     data = json.loads(placed.read_text())
@@ -233,6 +232,7 @@ def do_route(args):
         negotiations = _negotiations(data, placed)
     except TypeError as error:
         raise route.RouteError(str(error), ("placement",))
+    grid = _grid(args.cell)
     routing = route.route(grid, negotiations=negotiations)
     result = generate.Result(routing, [generate.Attempt(t["placement"], t["sites"], t["status"], tuple(t["core"]))
                                        for t in data["tries"]], route_seconds=time.perf_counter() - started)

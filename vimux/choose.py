@@ -160,8 +160,8 @@ class Pool:
     def mend(self, net, tree, offset, pinned=True):
         """the tree, with fills of its gaps, then changed while a change leaves fewer breaks: a shape over
         a neck or taken from it, more metal1 for a piece under the area rule, a join of a pin in pieces,
-        one of the two contacts of a gap taken away; None where a break is still left after MENDS
-        changes, or no change lessens them"""
+        the tree joined again without one of the two shapes of a gap that no shape fills; None where a
+        break is still left after MENDS changes, or no change lessens them"""
         sketcher = self.sketcher
         usable = self.usable_for(net, offset)
         own = sketcher.own[net]

@@ -32,7 +32,7 @@ Both commands are run from the repository root.
 | rsync | refreshes signoff/vimux.limits.toml from the shared lock, outside CI |
 | signoff | sign-off of the library, whose last line is the verdict |
 
-The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI at the versions that pyproject.toml pins (ortools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12, numpy 2.4.6, pytest 9.2.0), so that a new solver release cannot change a committed view. `bash .ci/run` installs exactly those into a virtual environment under HOME (or /tmp where HOME cannot be written), puts it first on PATH and then runs `make check`. The environment is kept out of the clone because signoff copies the whole project for each planted fault. The Makefile runs `python3 -m vimux` with PYTHONPATH set to the clone, so a patched copy runs its own sources.
+The kit is read where it is installed, at $PDK_ROOT/ihp-sg13g2. The Python packages come from PyPI at the versions that pyproject.toml pins (ortools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12, numpy 2.4.6, pytest 9.2.0, and pytest-xdist 3.8.0, which runs the test files on JOBS workers), so that a new solver release cannot change a committed view. `bash .ci/run` installs exactly those into a virtual environment under HOME (or /tmp where HOME cannot be written), puts it first on PATH and then runs `make check`. The environment is kept out of the clone because signoff copies the whole project for each planted fault. The Makefile runs `python3 -m vimux` with PYTHONPATH set to the clone, so a patched copy runs its own sources.
 
 ## Data flow
 

@@ -3,8 +3,7 @@ from dataclasses import dataclass, field
 
 import z3
 
-from .frame import nm
-from .lattice import pieces_of
+from .lattice import pieces_of, width_rules
 from .route import _loose_pin_pieces, _small_pieces, _thin_joins
 from .sketch import Sketch
 from .topology import SUPPLIES
@@ -80,7 +79,7 @@ class Pool:
         self.counts = {net: [0, 0, 0] for net in grid.nets}
         self.usable = {}
         self.least = int(round(grid.frame.rules["M1_d"] * 1e6))
-        self.widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
+        self.widths = width_rules(grid.frame.rules)
         self.count = len(grid.offsets)
 
     def usable_for(self, net, offset):

@@ -58,6 +58,11 @@ class Grid:
     near: list = field(default_factory=list)
 
 
+def width_rules(rules):
+    """the least widths of Metal1 and poly, in nm, by layer"""
+    return {"M1": nm(rules["M1_a"]), "poly": nm(rules["Gat_a"])}
+
+
 def box_distance(a, b):
     dx = max(a[0] - b[2], b[0] - a[2], 0)
     dy = max(a[1] - b[3], b[1] - a[3], 0)

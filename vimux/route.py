@@ -6,8 +6,7 @@ import klayout.db as db
 import z3
 
 from . import corridor
-from .frame import nm
-from .lattice import OPTIONAL, RouteError, build_grid, pieces_of, roots
+from .lattice import OPTIONAL, RouteError, build_grid, pieces_of, roots, width_rules
 from .sketch import Sketcher
 from .topology import SUPPLIES
 
@@ -359,7 +358,7 @@ class _Router:
                       "z3_seconds": 0.0}
         self.root = roots(grid)
         self.least = int(round(grid.frame.rules["M1_d"] * 1e6))
-        self.widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
+        self.widths = width_rules(grid.frame.rules)
         self.seen = set()
         self.core = []
         self.deepened = {}

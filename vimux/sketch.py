@@ -1,8 +1,7 @@
 import heapq
 from dataclasses import dataclass, field
 
-from .frame import nm
-from .lattice import OPTIONAL, pieces_of, roots, touching
+from .lattice import OPTIONAL, pieces_of, roots, touching, width_rules
 from .topology import SUPPLIES
 
 ROUNDS = 10
@@ -33,7 +32,7 @@ class Sketcher:
         elements = grid.elements
         self.size = len(elements)
         # the sketch steps only across joints as wide as the width rule, so its trees have no neck there
-        widths = {"M1": nm(grid.frame.rules["M1_a"]), "poly": nm(grid.frame.rules["Gat_a"])}
+        widths = width_rules(grid.frame.rules)
         self.neighbours = [sorted(j for j in grid.neighbours[i] if _wide_joint(elements[i], elements[j], widths))
                            for i in range(self.size)]
         self.zones = [sorted(set(self.neighbours[i]) | grid.near[i] | {i}) for i in range(self.size)]

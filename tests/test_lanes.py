@@ -292,3 +292,7 @@ def test_mux4_2_report_prints_its_track_use():
     assert rows, "no track is listed"
     assert all(line.split(": ")[1] for line in rows)
     assert any(line.startswith("outer poly lanes: ") and "none; above" not in line for line in lines)
+    across = next(line for line in lines if line.startswith("metal1 tracks across one column: "))
+    offered = int(across.split("the template offers ")[1].split()[0])
+    most = int(across.split("the most, ")[1].split(",")[0])
+    assert offered == 7 and 2 <= most <= offered

@@ -17,6 +17,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 # the router's capacity cases, run by make capacity
 CAPACITY = tuple(CASES / f"{stem}.toml" for stem in ("tg_mux4_tree", "tg_select_runs", "tg_mux4_tree_narrow",
                                                      "tg_select_runs_narrow"))
+# the track-capacity cases of 26 devices, which tests/test_tracks.py places in one row
+TRACKS = tuple(CASES / f"track_capacity_{stem}.toml" for stem in ("full", "over"))
 
 # the buffered mux cells (18 and 22 devices) are too large to enumerate, and CP-SAT proves no
 # placement of them within its deterministic limit, as with the capacity case
@@ -25,7 +27,7 @@ SMALL_CELLS = sorted(name for name in cells.CELLS if len(cells.cell(name).device
 
 def case_params():
     # the capacity cases of the router are too large to enumerate
-    paths = sorted(p for p in CASES.glob("*.toml") if p not in CAPACITY)
+    paths = sorted(p for p in CASES.glob("*.toml") if p not in CAPACITY + TRACKS)
     assert paths, f"no topologies in {CASES}"
     return [pytest.param(path, id=path.stem) for path in paths]
 

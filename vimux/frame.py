@@ -69,6 +69,18 @@ class Frame:
     def leaves_lane(self, kind, width):
         return nm(width) <= self.lane_widest(kind)
 
+    def track_capacity(self):
+        """the most metal1 runs of different nets that cross one column: rows M1_a + M1_b apart,
+        taken from the lowest up, which no other choice of rows beats"""
+        if not self.rows:
+            raise ValueError("the frame has no metal1 rows")
+        pitch = nm(self.rules["M1_a"]) + nm(self.rules["M1_b"])
+        taken = [self.rows[0]]
+        for y in self.rows[1:]:
+            if y - taken[-1] >= pitch:
+                taken.append(y)
+        return tuple(taken)
+
 
 def build(template, rules, n_width=0.74, p_width=1.12):
     r = {k: nm(v) for k, v in rules.items() if k not in ("M1_d", "Act_d", "Gat_e")}

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from . import frame as frames
 from .place import Placement, Placer, PlaceError
-from .route import RouteError, build_grid, lane_use, route, track_use
+from .route import RouteError, build_grid, column_use, lane_use, route, track_use
 
 MAX_TRIES = 30
 TRIES_PER_WIDTH = 10
@@ -52,6 +52,16 @@ class Result:
                  "metal1 tracks with horizontal runs:"]
         for row, nets in track_use(self.routing).items():
             lines.append(f"  y {row / 1000:.3f} um: {', '.join(nets)}")
+        capacity = grid.frame.track_capacity()
+        busiest = column_use(self.routing)
+        line = (f"metal1 tracks across one column: the template offers {len(capacity)} "
+                f"(y {', '.join(f'{y / 1000:.3f}' for y in capacity)} um); ")
+        if busiest is None:
+            line += "no net runs across a column"
+        else:
+            line += (f"the most, {len(busiest[2])}, cross x = {busiest[0] / 1000:.3f} to {busiest[1] / 1000:.3f} um: "
+                     f"{', '.join(busiest[2])}")
+        lines.append(line)
         lines.append("tries:")
         for number, attempt in enumerate(self.attempts, 1):
             line = f"  {number}. {attempt.placement}  ({attempt.sites} sites) {attempt.status}"

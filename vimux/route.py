@@ -6,11 +6,12 @@ import klayout.db as db
 import z3
 
 from . import corridor
+from .frame import nm
 from .lattice import OPTIONAL, RouteError, build_grid, pieces_of, roots, width_rules
 from .sketch import Sketcher
 from .topology import SUPPLIES
 
-__all__ = ["RouteError", "Routing", "build_grid", "lane_use", "route", "track_use"]
+__all__ = ["RouteError", "Routing", "build_grid", "column_use", "lane_use", "route", "track_use"]
 
 SEED = 11
 RESOURCE_LIMIT = 400_000_000
@@ -685,6 +686,21 @@ def track_use(routing):
         if element.name.startswith("m1h_"):
             rows.setdefault(int(element.name.rsplit("_", 1)[1]), set()).add(net)
     return {row: sorted(nets) for row, nets in sorted(rows.items())}
+
+
+def column_use(routing):
+    """the span between two lattice positions that the most nets cross in horizontal metal1, as
+    (left, right, nets) in nm; the leftmost of equal spans, and None where no net runs across"""
+    half_wire = nm(routing.grid.frame.rules["M1_a"]) // 2
+    spans = {}
+    for element, net in routing.used():
+        if element.name.startswith("m1h_"):
+            box = element.shapes["M1"][0]
+            spans.setdefault((box[0] + half_wire, box[2] - half_wire), set()).add(net)
+    if not spans:
+        return None
+    busiest = max(sorted(spans), key=lambda span: len(spans[span]))
+    return busiest[0], busiest[1], sorted(spans[busiest])
 
 
 def lane_use(routing):

@@ -53,7 +53,7 @@ Each step is a make target and reads only the outputs of the steps above it, so 
 | block | OpenROAD-flow-scripts | build/block/6_final.odb and 6_final.gds | later |
 | study | Yosys, OpenSTA, OpenROAD | doc/synthesis.rst | later |
 
-Placement and routing iterate. When the router rejects a placement, that placement, its mirror image and the reorderings of its identical fingers are cut from the CP-SAT model and the next placement is tried, up to 30 tries and 25 sites, looking at wider placements after 10 failures at one width. No cut is taken from the core of a failed choice (below), which names nets, not a property of the placement. `python -m vimux place CELL --least-sites N` starts the search at N sites, past narrower widths that an earlier search left undecided. A placement is rejected when z3 proves it unroutable (status unsat, with the groups of its core) or when the router cannot decide it within its limits (status unknown). build/reports/CELL.place.txt lists every placement tried, with its width, status, core and time and its candidates, choice size and answer, and describes the routing of the accepted one: its width, offset, solve counts, outer lanes and the Metal1 rows that carry horizontal runs. The place step writes that routing too, so the route step finds it up to date and the report describes the drawn cell.
+Placement and routing iterate. When the router rejects a placement, that placement, its mirror image and the reorderings of its identical fingers are cut from the CP-SAT model and the next placement is tried, up to 30 tries and 25 sites, looking at wider placements after 10 failures at one width. No cut is taken from the core of a failed choice (below), which names nets, not a property of the placement. `python -m vimux place CELL --least-sites N` starts the search at N sites, past narrower widths that an earlier search left undecided. A placement is rejected when z3 proves it unroutable (status unsat, with the groups of its core) or when the router cannot decide it within its limits (status unknown). build/reports/CELL.place.txt lists every placement tried, with its width, status, core and time and its candidates, choice size and answer, and describes the routing of the accepted one: its width, offset, solve counts, outer lanes, the Metal1 rows that carry horizontal runs, and the most nets that cross one column in Metal1 beside the template's capacity. That capacity is the most frame rows that stand M1.a + M1.b apart: 7 (y = 0.52, 0.97, 1.36, 2.04, 2.47, 2.81 and 3.15 um). The place step writes that routing too, so the route step finds it up to date and the report describes the drawn cell.
 
 The place step tries a kept placement first: the one left in build/place/CELL.json by an earlier build, or else the committed cells/CELL.place.json, while its columns still fit the topology. The kept file also holds the settings of the negotiations whose trees z3 chose among (history weight and the nets made dearer), and the place step runs those first, so a clean build runs one negotiation and one choice for each cell. A kept file that cannot be read, or whose settings are not a positive weight and a list of nets, ends the step with a message. A change that keeps the device structure (a planted fault, a new rule value) is then routed again without a new search, and a clean build starts from the committed placement. `make placements` writes cells/CELL.place.json from build/place/ and marks it as generated. A clean build gives the same cell every time.
 
@@ -92,6 +92,8 @@ Each net must be one tree of touching shapes from its root (a rail, a gate or a 
 `python -m vimux try CELL "PLACEMENT"` routes one placement written as the place reports write it and prints the routing report, with the lattice size, net literals, assertions, each net's final corridor, the nets on the outer lanes and the grid, sketch and z3 times. `python -m vimux sketch CELL "PLACEMENT"` runs the sketch alone and prints each net's state after it: clear, in clashes or not joined.
 
 The narrowed first stage of vimux_mux4_2 (tests/cases/tg_select_runs_narrow.toml, the S0 inverter and both A runs at 13 sites) routes in 3 checks, with S0 on both outer lanes, and tests/test_lanes.py draws it and passes it through signoff's drc and lvs against tests/cases/case_tg_select_runs_narrow.cdl. Before the width cut kept drawn contacts in its premise, the same placement ran through all 200 rounds without a joined routing (177 s, 546,153 assertions); with it, it routes in 3 checks, 15.5 s of z3 and 46 s in all at 545,300 assertions (`vimux try`, 2026-12-21, beside other runs).
+
+Two cases show the router at the template's capacity. In tests/cases/track_capacity_full.toml, thirteen common-gate columns stand in a row, mirrored about the middle gate W, and seven nets join the two halves, so all seven cross W's column. Only Metal1 can cross there, because a poly crossing would pass between W's gates and leave W no poly contact clear of it to join them. tests/cases/track_capacity_over.toml joins one more pair of nodes, so eight nets must cross seven rows. The first routes through the choice in one negotiation and one check, with the seven nets across W's column (15.5 s, 245,603 assertions). The second is left undecided after 5 negotiations and 71 s, with a choice of 69,937 assertions unsat and the core T1 to T6 and T8, all nets that cross W (a route() run of each, 2026-12-21, beside other runs). tests/test_tracks.py holds both. The second is unroutable by the count of rows alone, which the router does not prove: the corridor model without the choice had not ended on it after 25 minutes (library:router:proofs in signoff/pending).
 
 Each pin covers at least one Via1 landing of the block router's grid (x on 0.48 um, y on 0.42 um). The template asks for two, and that row stays in signoff/pending.
 

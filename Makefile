@@ -35,7 +35,9 @@ JOBS ?= $(shell nproc)
 .PHONY: all template rules place route draw layout abstract lef views placements again block extract characterise model capacity test signoff check clean
 .DELETE_ON_ERROR:
 
-all: layout abstract
+# each cell's layout runs in one process of its own, so the cells are laid out side by side
+all:
+	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target layout abstract
 	@$(MAKE) --no-print-directory extract
 	@$(MAKE) --no-print-directory characterise
 	@$(MAKE) --no-print-directory model

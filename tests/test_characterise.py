@@ -96,6 +96,16 @@ def test_slowest_of_nothing_fails():
         characterise.slowest([], {})
 
 
+
+def test_probe_windows_follow_the_load():
+    loads = characterise.loads(2)
+    points = characterise.probe_points(characterise.SLEWS, loads)
+    windows = [(p.load, p.first, p.second) for p in points[:4]]
+    light, heavy = characterise.PROBE_LIGHT_WINDOW_NS, characterise.PROBE_WINDOW_NS
+    assert light < heavy
+    assert windows == [(loads[0], light, light), (loads[-1], heavy, heavy)] * 2
+    assert points[4].first == characterise.CAPACITANCE_WINDOW_NS
+
 def test_mux_arcs():
     found = {(a.pin, a.when): a for a in characterise.arcs(cells.cell("vimux_mux2i_1"))}
     # a data pin has one arc and two side states to compare

@@ -28,6 +28,10 @@ RELEASED = 0.1
 CAPACITANCE_POINT = (1, 1)
 CAPACITANCE_PROBE = 4
 PROBE_WINDOW_NS = 7.0
+# at the smallest load every probe of the four cells settled within 0.26 ns past its ramp, at
+# both corners (the build of 638adef); a probe that has not settled runs again with three times
+# its windows
+PROBE_LIGHT_WINDOW_NS = 1.0
 CAPACITANCE_WINDOW_NS = 2.0
 PROBE_STEP_NS = 0.01
 MODELS = "libs.tech/ngspice/models"
@@ -503,7 +507,8 @@ def probe_points(slews, loads_):
     # the four corners of the table, then the capacitance point
     corners_ = [(slews[0], loads_[0]), (slews[0], loads_[-1]), (slews[-1], loads_[0]), (slews[-1], loads_[-1])]
     i, j = CAPACITANCE_POINT
-    return [Point(s, c, PROBE_WINDOW_NS, PROBE_WINDOW_NS, PROBE_STEP_NS) for s, c in corners_] + \
+    window = {loads_[0]: PROBE_LIGHT_WINDOW_NS, loads_[-1]: PROBE_WINDOW_NS}
+    return [Point(s, c, window[c], window[c], PROBE_STEP_NS) for s, c in corners_] + \
         [Point(slews[i], loads_[j], CAPACITANCE_WINDOW_NS, CAPACITANCE_WINDOW_NS, PROBE_STEP_NS)]
 
 

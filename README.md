@@ -141,7 +141,7 @@ Each cell is characterised from the netlist that `signoff extract` writes (build
 
 The conventions are those of the kit's Liberty: delays from 50 % to 50 % of the supply, transitions from 20 % to 80 %, a linear input ramp whose 20 % to 80 % time is the table's slew, and 7 x 7 tables over input slews of 0.0186 to 2.5074 ns and loads of 0.001 to 0.3 pF at drive 1. Every load but the first scales with drive, as in sg13g2_inv_N. Times are in ns, capacitances in pF, internal energies in pJ and leakage in pW.
 
-The arcs follow from the function and three_state condition of the topology. For each input, every state of the other inputs in which the input moves the output is a side state. Where all side states move the output the same way, one arc without a condition holds the slowest of them. Where they move it both ways (the select pin of a mux), each way gets its own arc, with a `when` of its states. Each side state is simulated at the four corner points of the table, with windows of 1 ns at the smallest load and 7 ns at the largest (a probe whose output has not settled runs once more with three times its windows), and the state with the greatest delay summed over those points fills the table of that output edge. The same probe runs set each table point's windows and largest time step, by bilinear interpolation of the probe's delays and transitions, and a point whose output has not settled within 2 % of its rail runs again with three times the windows. At the smallest load every probe of the four cells settled within 0.26 ns past its input ramp at both corners with the 7 ns windows (the build of 638adef). With 1 ns windows there, vimux_einv_1 at the slow corner runs two probes again, and both corners' Liberty came out byte-equal to the files built with 7 ns, with about 30 % fewer core-seconds for vimux_mux4_2 (a make check on four and six workers, 2026-12-21).
+The arcs follow from the function and three_state condition of the topology. For each input, every state of the other inputs in which the input moves the output is a side state. Where all side states move the output the same way, one arc without a condition holds the slowest of them. Where they move it both ways (the select pin of a mux), each way gets its own arc, with a `when` of its states. Each side state is simulated at the four corner points of the table, with windows of 1 ns at the smallest load and 7 ns at the largest (a probe whose output has not settled runs once more with three times its windows), and the state with the greatest delay summed over those points fills the table of that output edge. The same probe runs set each table point's windows and largest time step, by bilinear interpolation of the probe's delays and transitions, and a point whose output has not settled within 2 % of its rail runs again with three times the windows. At the smallest load every probe of the four cells settled within 0.26 ns past its input ramp at both corners with the 7 ns windows (the build of 638adef). With 1 ns windows there, no probe at the smallest load runs again (two probes of vimux_einv_1 at the slow corner run again at the largest load, as they did before), and both corners' Liberty came out byte-equal to the files built with 7 ns, with about 30 % fewer core-seconds for vimux_mux4_2 (a make check on four and six workers, 2026-12-21).
 
 One transient with one pulse gives both output edges. All points of one side state run in one ngspice process, which changes the pulse and the load with `alter` between transients. Each process has its own run folder under build/char/CORNER/CELL/ with a .spiceinit that sets `num_threads=1`, and `--jobs` processes run at once (make passes JOBS, the number of cores by default). A stop time on a whole number of time steps has ended ngspice with 'timestep too small' at its last point, so each stop time lies half a step past one.
 

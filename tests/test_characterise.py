@@ -96,7 +96,6 @@ def test_slowest_of_nothing_fails():
         characterise.slowest([], {})
 
 
-
 def test_probe_windows_follow_the_load():
     loads = characterise.loads(2)
     points = characterise.probe_points(characterise.SLEWS, loads)
@@ -105,6 +104,7 @@ def test_probe_windows_follow_the_load():
     assert light < heavy
     assert windows == [(loads[0], light, light), (loads[-1], heavy, heavy)] * 2
     assert points[4].first == characterise.CAPACITANCE_WINDOW_NS
+
 
 def test_mux_arcs():
     found = {(a.pin, a.when): a for a in characterise.arcs(cells.cell("vimux_mux2i_1"))}

@@ -6,20 +6,12 @@ import pytest
 from vimux import __main__ as cli
 from vimux import cells, choose, generate, place, route
 from vimux.choose import Candidate
-from vimux.kit import read_template
-from vimux.rules import load_rules
 from vimux.sketch import Sketcher
 from vimux.topology import load
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
 EVERY = frozenset(range(3))
-
-
-@pytest.fixture(scope="module")
-def kit():
-    rules = load_rules()
-    return read_template(rules=rules), rules
 
 
 def candidate(net, *shapes, offsets=EVERY):

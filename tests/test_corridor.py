@@ -7,17 +7,9 @@ import z3
 
 from vimux import __main__ as cli
 from vimux import cells, corridor, generate, lattice, place, route, sketch
-from vimux.kit import read_template
-from vimux.rules import load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    rules = load_rules()
-    return read_template(rules=rules), rules
 
 
 @pytest.fixture(scope="module")

@@ -11,18 +11,10 @@ import pytest
 from vimux import cells, draw, generate, lef, place, route
 from vimux.__main__ import _described, ports_of
 from vimux.frame import nm
-from vimux.kit import read_template
 from vimux.lattice import box_distance
-from vimux.rules import load_rules
 from vimux.topology import Topology, load
 
 CASES = Path(__file__).resolve().parent / "cases"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    rules = load_rules()
-    return read_template(rules=rules), rules
 
 
 def frame_for(topology, kit):
@@ -226,7 +218,8 @@ NECK_SCRIPT = """
 import json, sys
 import z3
 from vimux import route
-from tests.test_lanes import CASES, grid_of, kit
+from tests.conftest import kit
+from tests.test_lanes import CASES, grid_of
 grid = grid_of(CASES / "inverter.toml", "MP+MN", kit.__wrapped__())
 elements = grid.elements
 widths = {"M1": 160, "poly": 130}

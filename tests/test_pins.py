@@ -3,19 +3,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from vimux.kit import read_template
 from vimux.pins import PinError, landings
-from vimux.rules import load_rules
 from vimux.topology import SUPPLIES
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
 TWO_LANDINGS = "library:pins:two_landings: pins cover one Via1 landing of the block router's grid, not two"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    rules = load_rules()
-    return read_template(rules=rules), rules
 
 
 def pin_cell(path, template, boxes, label="A"):

@@ -6,10 +6,8 @@ import pytest
 
 from vimux import cells, place
 from vimux.generate import frame_for
-from vimux.kit import read_template
 from vimux.place import (Break, Placement, Placer, PlaceError, Slot, brute_force, clash, select_runs,
                          pair_columns, pairings, slots_for)
-from vimux.rules import load_rules
 from vimux.topology import Topology, TopologyError, load
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -30,12 +28,6 @@ def case_params():
     paths = sorted(p for p in CASES.glob("*.toml") if p not in CAPACITY + TRACKS)
     assert paths, f"no topologies in {CASES}"
     return [pytest.param(path, id=path.stem) for path in paths]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    rules = load_rules()
-    return read_template(rules=rules), rules
 
 
 def frame_of(topology, kit):

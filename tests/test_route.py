@@ -15,7 +15,6 @@ import z3
 from vimux import __main__ as cli
 from vimux import cells, draw, generate, lattice, place, route, sketch
 from vimux.frame import nm
-from vimux.kit import read_template
 from vimux.rules import load_rules
 from vimux.sketch import Sketcher
 from vimux.topology import SUPPLIES, load
@@ -29,12 +28,6 @@ LOOSENED = ROOT / "tests" / "faults" / "cnt_c_loosened.patch"
 LIBRARY = ["vimux_einv_1", "vimux_mux2i_1"]
 CORE_WORDS = ("short", "exclusive", "offset", "sketch")
 CORE_NET_GROUPS = ("connect", "contacts", "pins", "width", "area", "corridor", "depth", "choice")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    rules = load_rules()
-    return read_template(rules=rules), rules
 
 
 def grid_for(topology, placement, kit):

@@ -3,10 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from vimux import __main__ as cli
 from vimux import generate, lattice, place, route
 from vimux.frame import nm
-from vimux.kit import read_template
-from vimux.rules import load_rules
 from vimux.topology import SUPPLIES, load
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -15,24 +14,12 @@ ROW = " ".join(f"MP_{gate}+MN_{gate}" for gate in
                [f"G{i}" for i in range(1, 7)] + ["W"] + [f"H{i}" for i in range(6, 0, -1)])
 
 
-@pytest.fixture(scope="module")
-
-
-def kit():
-    rules = load_rules()
-    return read_template(rules=rules), rules
-
-
 def grid_of(stem, kit):
     template, rules = kit
     topology = load(CASES / f"{stem}.toml")
     frame = generate.frame_for(topology, template, rules)
     columns = place.pair_columns(topology)
-    index = {column.label: number for number, column in enumerate(columns)}
-    slots = tuple(place.Slot(index[label], False, False) for label in ROW.split())
-    placement = place.Placement(slots, frame.sites(2 * len(slots)))
-    assert place.fits(placement, columns)
-    return route.build_grid(topology, placement, frame, columns)
+    return route.build_grid(topology, cli._described(ROW, columns, frame), frame, columns)
 
 
 def crossing(grid):

@@ -141,7 +141,7 @@ Each cell is characterised from the netlist that `signoff extract` writes (build
 
 The conventions are those of the kit's Liberty: delays from 50 % to 50 % of the supply, transitions from 20 % to 80 %, a linear input ramp whose 20 % to 80 % time is the table's slew, and 7 x 7 tables over input slews of 0.0186 to 2.5074 ns and loads of 0.001 to 0.3 pF at drive 1. Every load but the first scales with drive, as in sg13g2_inv_N. Times are in ns, capacitances in pF, internal energies in pJ and leakage in pW.
 
-The arcs follow from the function and three_state condition of the topology. For each input, every state of the other inputs in which the input moves the output is a side state. Where all side states move the output the same way, one arc without a condition holds the slowest of them. Where they move it both ways (the select pin of a mux), each way gets its own arc, with a `when` of its states. Each side state is simulated at the four corner points of the table, with windows of 1 ns at the smallest load and 7 ns at the largest (a probe whose output has not settled runs once more with three times its windows), and the state with the greatest delay summed over those points fills the table of that output edge. The same probe runs set each table point's windows and largest time step, by bilinear interpolation of the probe's delays and transitions, and a point whose output has not settled within 2 % of its rail runs again with three times the windows. At the smallest load every probe of the four cells settled within 0.26 ns past its input ramp at both corners with the 7 ns windows (the build of 638adef). With 1 ns windows there, no probe at the smallest load runs again (two probes of vimux_einv_1 at the slow corner run again at the largest load, as they did before), and both corners' Liberty came out byte-equal to the files built with 7 ns, with about 30 % fewer core-seconds for vimux_mux4_2 (a make check on four and six workers, 2026-12-21).
+The arcs follow from the function and three_state condition of the topology. For each input, every state of the other inputs in which the input moves the output is a side state. Where all side states move the output the same way, one arc without a condition holds the slowest of them. Where they move it both ways (the select pin of a mux), each way gets its own arc, with a `when` of its states. The select arcs are taken with ideal sources on the data pins. With data pins driven by cells, the select delays of vimux_mux2i_1, vimux_mux2_4 and vimux_mux4_2 are longer than these tables, so setup analysis through a select pin is optimistic (library:bench:select_disturb). Each side state is simulated at the four corner points of the table, with windows of 1 ns at the smallest load and 7 ns at the largest (a probe whose output has not settled runs once more with three times its windows), and the state with the greatest delay summed over those points fills the table of that output edge. The same probe runs set each table point's windows and largest time step, by bilinear interpolation of the probe's delays and transitions, and a point whose output has not settled within 2 % of its rail runs again with three times the windows. At the smallest load every probe of the four cells settled within 0.26 ns past its input ramp at both corners with the 7 ns windows (the build of 638adef). With 1 ns windows there, no probe at the smallest load runs again (two probes of vimux_einv_1 at the slow corner run again at the largest load, as they did before), and both corners' Liberty came out byte-equal to the files built with 7 ns, with about 30 % fewer core-seconds for vimux_mux4_2 (a make check on four and six workers, 2026-12-21).
 
 One transient with one pulse gives both output edges. All points of one side state run in one ngspice process, which changes the pulse and the load with `alter` between transients. Each process has its own run folder under build/char/CORNER/CELL/ with a .spiceinit that sets `num_threads=1`, and `--jobs` processes run at once (make passes JOBS, the number of cores by default). A stop time on a whole number of time steps has ended ngspice with 'timestep too small' at its last point, so each stop time lies half a step past one.
 
@@ -149,10 +149,10 @@ One transient with one pulse gives both output edges. All points of one side sta
 | --- | --- |
 | delay, transition | from the waveforms that ngspice writes, by linear interpolation between time points |
 | internal energy | supply energy over the edge's window, less leakage over that window, and less the load's C V^2 on an edge that charges it |
-| input capacitance | charge from the input's source over its swing, at the second slew and the second load, over every side state; `capacitance` is the mean of rise and fall |
+| input capacitance | charge from the input's source over its swing, at the second slew, over every state of the other inputs: at the second load where the input moves the output, and at the first load with the output floating where it does not (vimux_einv_1's A with EN low); `capacitance` is the mean of rise and fall |
 | leakage | an operating point for every input state, counting the power of every source, the input drivers too |
 | three-state capacitance | charge over swing of the output, driven by a ramp at the second slew while the cell holds it off, in every state of the data inputs |
-| input energy | pins that move no output: internal power of the input pin, with the state as its `when` |
+| input energy | pins that move no output, at the first load with the output floating: internal power of the input pin, with the state as its `when` |
 
 The enable arc starts with the output at the other rail from the one it is driven to. The disable arc is measured with the output held at mid-supply by a voltage source: its delay runs from the enable pin's 50 % crossing until the current that the output stage drives into that source has fallen to a tenth of its value before the edge, and its transition is the time that current takes to fall from 80 % to 20 %. The held output makes the disable tables the same at every load. On vimux_einv_1 the 0-to-Z delay is negative at the slowest slews, because the NMOS enable device is gated by EN itself and has let go of the output before EN reaches mid-supply. The supply energy of the disabling edge moves no output, so it is written as the internal power of the enable pin. signoff's arcs check does not simulate disable arcs or that energy, and tests/test_characterise.py compares both with separate ngspice decks.
 
@@ -166,7 +166,7 @@ The Verilog model of each cell takes its function from the topology and its spec
 
 benches/drive.sp and benches/tristate_leak.sp are signoff's [[bench]] entries, and their rows drive (0.80 to 1.25) and tristate_leak (at most 1.2) are [[spec]] rows of signoff/vimux.toml, held at both corners on the extracted netlists. The kit cells they hold the vimux cells against, sg13g2_inv_1 and sg13g2_einvn_2, come from their own layout, extracted by `signoff extract` (`make extract` writes build/extracted/sg13g2_inv_1.spice and sg13g2_einvn_2.spice for the tests).
 
-- drive: the output transition (20 to 80 %) at 0.0966 ns input slew and 0.3 pF per unit of drive, over that of sg13g2_inv_1 at 0.3 pF for a plain last stage, or of sg13g2_einvn_2 at 0.6 pF for a stacked one. One ratio for each cell and output edge. At light loads the internal stages set the transition: at 1 fF vimux_mux2_4's ratios are 0.45 rising and 0.52 falling (tests/test_benches.py keeps this as a recorded case).
+- drive: the output transition (20 to 80 %) at 0.0966 ns input slew and 0.3 pF per unit of drive, over that of sg13g2_inv_1 at 0.3 pF for a plain last stage, or of sg13g2_einvn_2 at 0.6 pF for a stacked one. One ratio for each cell and output edge. At light loads the internal stages set the transition: at 1 fF and the typical corner, vimux_mux2_4's ratios are 0.45 rising and 0.52 falling (tests/test_benches.py keeps this as a recorded case).
 - tristate_leak: the current into Z of a disabled vimux_einv_1, with Z held at either rail and A at either level, per um of the stack that leaks (NMOS 0.74 um with Z high, PMOS 1.12 um with Z low), over that of sg13g2_einvn_2 (1.48 um and 2.24 um).
 
 In a signoff run of the four central cells on 2026-12-21 (`signoff run signoff/vimux.toml`, beside other runs), the sixteen drive ratios (eight at each corner) were 1.0005 to 1.0041 and the tristate_leak ratios 1.000 to 1.004: the last stages have the widths of the kit cells, and at these loads nothing else counts. vimux_mux4_2 drives 0.6 pF from A0 with S0 and S1 low. tests/test_benches.py holds vimux_mux2_4's drive ratios against two separate decks (vimux_mux2_4 alone at 1.2 pF and sg13g2_inv_1 alone at 0.3 pF) within 1 %.
